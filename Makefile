@@ -1,0 +1,34 @@
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := tcam_cell row_decoder write_driver input_register sl_driver pulse_gen sense_amp output_latch bias
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+PYTHON ?= python3
+
+.PHONY: all netlists sim check test clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# undo_type memory avoids the cut-off netlists seen when many runs start in one second
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x -r --rcfile $(XSCHEMRC) --preinit 'set top_is_subckt 1' \
+	  --tcl 'set undo_type memory' -o build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
+	$(PYTHON) tools/check_netlist.py $@
+
+sim: netlists
+	signoff sim signoff/wolmatchline.toml search --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: netlists test
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build
