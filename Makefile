@@ -4,11 +4,19 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlists sim check test clean
+.PHONY: all netlists stimulus sim check test clean
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) stimulus
+
+STIMULI := build/stim/search.sp
+
+stimulus: $(STIMULI)
+
+build/stim/search.sp: tests/cases/search_pattern.txt tools/make_stimulus.py
+	@mkdir -p build/stim
+	$(PYTHON) tools/make_stimulus.py $< $@
 
 # undo_type memory avoids the cut-off netlists seen when many runs start in one second
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
