@@ -10,11 +10,15 @@ all: netlists
 
 netlists: $(NETLISTS) stimulus
 
-STIMULI := build/stim/search.sp
+STIMULI := build/stim/search.sp build/stim/wake.sp build/stim/energy.sp build/stim/power.sp
 
 stimulus: $(STIMULI)
 
-build/stim/search.sp: tests/cases/search_pattern.txt tools/make_stimulus.py
+build/stim/power.sp: tests/cases/power_pattern.txt tools/make_stimulus.py
+	@mkdir -p build/stim
+	$(PYTHON) tools/make_stimulus.py --random-searches 6 --seed 1 $< $@
+
+build/stim/%.sp: tests/cases/%_pattern.txt tools/make_stimulus.py
 	@mkdir -p build/stim
 	$(PYTHON) tools/make_stimulus.py $< $@
 

@@ -67,6 +67,21 @@ def read_expect(path):
     return searches
 
 
+def last_release(path):
+    """The last PD fall listed in the expect file, in seconds."""
+    falls = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        if words[:2] == ["#", "pd_fall_s"]:
+            try:
+                falls.append(float(words[2]))
+            except (IndexError, ValueError):
+                raise CheckError(f"{path}:{number}: cannot parse '{line.strip()}'") from None
+    if not falls:
+        raise CheckError(f"{path} lists no PD fall")
+    return falls[-1]
+
+
 def vector_name(token):
     name = token.lower()
     if name.startswith("v(") and name.endswith(")"):
@@ -226,16 +241,25 @@ def main(argv=None):
     )
     parser.add_argument("expect", help="flags file written by tools/make_stimulus.py")
     parser.add_argument("waves", help="ngspice wrdata file")
-    parser.add_argument("--wake", type=float, metavar="PD_FALL_NS", help="report the wake-up time instead")
+    parser.add_argument("--wake", metavar="PD_FALL_NS",
+                        help="report the wake-up time instead, from PD_FALL_NS or, given 'release', from the "
+                             "last PD fall in the expect file")
     args = parser.parse_args(argv)
 
     try:
         searches = read_expect(args.expect)
         results = analyse(searches, read_waves(args.waves))
         if args.wake is not None:
-            if not math.isfinite(args.wake):
-                raise CheckError("the PD fall time must be a number")
-            t_wake = wake_time(results, args.wake * 1e-9)
+            if args.wake == "release":
+                pd_fall = last_release(args.expect)
+            else:
+                try:
+                    pd_fall = float(args.wake) * 1e-9
+                except ValueError:
+                    raise CheckError("the PD fall time must be a number or 'release'") from None
+                if not math.isfinite(pd_fall):
+                    raise CheckError("the PD fall time must be a number")
+            t_wake = wake_time(results, pd_fall)
     except CheckError as error:
         print(f"flag_check: {error}", file=sys.stderr)
         return 1

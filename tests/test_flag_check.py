@@ -281,3 +281,25 @@ def test_missing_files_fail(good):
         assert result.returncode == 1
         assert result.stdout == ""
         assert "cannot read" in result.stderr
+
+
+def test_wake_from_the_last_release_in_the_expect_file(tmp_path):
+    flags = ["0000000000000001", "0000000000000011"] * 3
+    seen = ["0000000000000000", "0000000000000001"] + flags[2:]
+    time, waves, rises = record(seen, [1.2e-9, 1.4e-9, 1.6e-9, 1.2e-9, 1.2e-9, 1.2e-9], [0.8e-9] * 6, [0.3e-9] * 6)
+    write_pairs(tmp_path / "waves.txt", time, waves)
+    write_expect(tmp_path / "search.expect", rises, flags)
+    with open(tmp_path / "search.expect", "a") as expect:
+        expect.write("# pd_fall_s 2e-09\n# pd_rise_s 4e-09\n# pd_fall_s 7e-09\n")
+    result = run(tmp_path / "search.expect", tmp_path / "waves.txt", "--wake", "release")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["t_wake_ns"] == pytest.approx((rises[2] - 7e-9) * 1e9 + 1.6, abs=0.003)
+
+
+def test_wake_from_release_without_one_listed_fails(tmp_path):
+    time, waves, rises = record(FLAGS, [1.2e-9] * 4, [0.8e-9] * 4, [0.3e-9] * 4)
+    write_pairs(tmp_path / "waves.txt", time, waves)
+    write_expect(tmp_path / "search.expect", rises, FLAGS)
+    result = run(tmp_path / "search.expect", tmp_path / "waves.txt", "--wake", "release")
+    assert result.returncode == 1
+    assert "no PD fall" in result.stderr

@@ -143,13 +143,13 @@ def test_initial_latch_states(tmp_path):
     assert len(states) == 5 * 16 * 4
     cell = "xmacro.xarray.xrow{}.xcell{}.{}"
     # stored 0, 1 and X
-    assert [states[cell.format(0, 4, node)] for node in ("a", "ab", "b", "bb")] == ["{vdd}", "0", "0", "{vdd}"]
-    assert [states[cell.format(1, 4, node)] for node in ("a", "ab", "b", "bb")] == ["0", "{vdd}", "{vdd}", "0"]
-    assert [states[cell.format(2, 4, node)] for node in ("a", "ab", "b", "bb")] == ["0", "{vdd}", "0", "{vdd}"]
-    assert [states[cell.format(2, 0, node)] for node in ("a", "b")] == ["0", "{vdd}"]
+    assert [states[cell.format(0, 4, node)] for node in ("a", "ab", "b", "bb")] == ["1.5", "0", "0", "1.5"]
+    assert [states[cell.format(1, 4, node)] for node in ("a", "ab", "b", "bb")] == ["0", "1.5", "1.5", "0"]
+    assert [states[cell.format(2, 4, node)] for node in ("a", "ab", "b", "bb")] == ["0", "1.5", "0", "1.5"]
+    assert [states[cell.format(2, 0, node)] for node in ("a", "b")] == ["0", "1.5"]
     # word 3 before its write holds the complement: 0 in column 14, 1 in column 0
-    assert [states[cell.format(3, 14, node)] for node in ("a", "b")] == ["{vdd}", "0"]
-    assert [states[cell.format(3, 0, node)] for node in ("a", "b")] == ["0", "{vdd}"]
+    assert [states[cell.format(3, 14, node)] for node in ("a", "b")] == ["1.5", "0"]
+    assert [states[cell.format(3, 0, node)] for node in ("a", "b")] == ["0", "1.5"]
     assert not any(".xrow4." in node for node in states)
 
 

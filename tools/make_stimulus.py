@@ -271,6 +271,16 @@ def level_text(level):
     return "{vdd}" if level else "0"
 
 
+# A latch node starts high at a plain number: ngspice takes minutes to expand a braced
+# expression in each of a whole array's .ic entries. 1.5 V lies below every supply of the
+# corners, and the latch pulls the node to its rail at once.
+LATCH_HIGH = "1.5"
+
+
+def latch_level_text(level):
+    return LATCH_HIGH if level else "0"
+
+
 def pwl_points(initial, changes):
     """Points of a PWL with EDGE-long ramps centred on each change time."""
     points = [(0.0, initial)]
@@ -368,7 +378,7 @@ def build(pattern, period, duty, first, setup, latch_node=LATCH_NODE):
         for column in range(WIDTH):
             values = LATCH_LEVELS[word[WIDTH - 1 - column]]
             nodes = [latch_node.format(row=row, column=column, node=node) for node in ("a", "ab", "b", "bb")]
-            lines.append(".ic " + " ".join(f"v({node})={level_text(v)}" for node, v in zip(nodes, values)))
+            lines.append(".ic " + " ".join(f"v({node})={latch_level_text(v)}" for node, v in zip(nodes, values)))
 
     expect = ["# search clk_rise_s match15..match0"]
     previous = pattern.initial_pd

@@ -32,13 +32,13 @@ C {devices/lab_pin.sym} 420 420 0 0 {name=l17 lab=NB}
 C {devices/lab_pin.sym} 380 450 2 0 {name=l18 lab=NAG}
 C {devices/lab_pin.sym} 420 480 0 0 {name=l19 lab=NR}
 C {devices/lab_pin.sym} 420 450 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP1 L=2 W=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP1 L=1 W=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l21 lab=VDDA}
 C {devices/lab_pin.sym} -20 -200 2 0 {name=l22 lab=NB}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l23 lab=NA}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l24 lab=VDDA}
-T {1:1 mirror, long for matching} 50 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MP2 L=2 W=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+T {1:1 mirror, short to keep the loop node light: start-up settles in tens of ns} 50 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MP2 L=1 W=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l25 lab=VDDA}
 C {devices/lab_pin.sym} 380 -200 2 0 {name=l26 lab=NB}
 C {devices/lab_pin.sym} 420 -170 0 0 {name=l27 lab=NB}
@@ -84,19 +84,19 @@ C {devices/lab_pin.sym} 820 1020 0 0 {name=l57 lab=R7}
 C {devices/lab_pin.sym} 780 1050 2 0 {name=l58 lab=VDDA}
 C {devices/lab_pin.sym} 820 1080 0 0 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 820 1050 0 0 {name=l60 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MS1 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MS1 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l61 lab=SU}
 C {devices/lab_pin.sym} 1180 0 2 0 {name=l62 lab=NA}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l64 lab=VSS}
-T {start-up sense} 1250 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MS2 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {start-up sense, turns the kick off as NA rises} 1250 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MS2 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -230 0 0 {name=l65 lab=SP}
 C {devices/lab_pin.sym} 1180 -200 2 0 {name=l66 lab=PD}
 C {devices/lab_pin.sym} 1220 -170 0 0 {name=l67 lab=SU}
 C {devices/lab_pin.sym} 1220 -200 0 0 {name=l68 lab=VDDA}
-T {long: under 1 uA once started} 1250 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -350 0 0 {name=MS3 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {long: about 1 uA once started} 1250 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -350 0 0 {name=MS3 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -380 0 0 {name=l69 lab=VDDA}
 C {devices/lab_pin.sym} 1180 -350 2 0 {name=l70 lab=VSS}
 C {devices/lab_pin.sym} 1220 -320 0 0 {name=l71 lab=SP}
