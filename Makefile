@@ -3,6 +3,8 @@ CELLS := tcam_cell row_decoder write_driver input_register sl_driver pulse_gen s
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
+# a whole-macro run holds about 6 GB, so three at a time fit the 24 GB machines
+SIGNOFF_JOBS ?= 3
 
 .PHONY: all netlists stimulus sim check test clean
 
@@ -38,7 +40,7 @@ test:
 check: netlists test
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 	@echo "signoff/pending:"; cat signoff/pending
 

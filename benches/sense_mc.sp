@@ -1,5 +1,6 @@
-sense column under mismatch: one heavy match against single-bit misses
-* key 0100000000000010 (bit 15 first); rows: heavy match, misses in columns 0 and 1 (near) and 15 and 14 (far), both stack types
+sense column under mismatch: one heavy match against the weakest single-bit misses
+* key 0100000000000010 (bit 15 first); rows: heavy match, and misses in the far columns 15 (B stack) and 14 (A stack).
+* A miss in a near column conducts through less match-line wire, so it decays faster and is left out.
 
 .include $ROOT/netlist/tcam_row.sp
 .include $ROOT/netlist/dummy_column.sp
@@ -73,7 +74,7 @@ xdummy dsl dsl_far vdd 0 dummy_column
 xpulse clk se pd dsl_far vbsn slen saen mlrst pre excb strb valid vdd vdda 0 pulse_gen
 cvalid valid 0 10f
 
-* rows
+* rows, latches preset at 1.5 V or 0 (the latch restores its rail)
 vbl bl_drive 0 {vdd}
 rbl bl_drive bl_idle 1k
 vwl wl_drive 0 0
@@ -81,100 +82,64 @@ rwl wl_drive wl_off 1k
 xheavy wl_off bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle
 + sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8 sl9 slb9 sl10 slb10 sl11 slb11 sl12 slb12 sl13 slb13 sl14 slb14 sl15 slb15
 + ml0 vdd 0 tcam_row
-xnear_b wl_off bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle
-+ sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8 sl9 slb9 sl10 slb10 sl11 slb11 sl12 slb12 sl13 slb13 sl14 slb14 sl15 slb15
-+ ml1 vdd 0 tcam_row
-xnear_a wl_off bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle
-+ sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8 sl9 slb9 sl10 slb10 sl11 slb11 sl12 slb12 sl13 slb13 sl14 slb14 sl15 slb15
-+ ml2 vdd 0 tcam_row
 xfar_b wl_off bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle
 + sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8 sl9 slb9 sl10 slb10 sl11 slb11 sl12 slb12 sl13 slb13 sl14 slb14 sl15 slb15
-+ ml3 vdd 0 tcam_row
++ ml1 vdd 0 tcam_row
 xfar_a wl_off bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle
 + sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8 sl9 slb9 sl10 slb10 sl11 slb11 sl12 slb12 sl13 slb13 sl14 slb14 sl15 slb15
-+ ml4 vdd 0 tcam_row
-.ic v(xheavy.xcell0.a)={vdd} v(xheavy.xcell0.ab)=0 v(xheavy.xcell0.b)=0 v(xheavy.xcell0.bb)={vdd}
-.ic v(xheavy.xcell1.a)=0 v(xheavy.xcell1.ab)={vdd} v(xheavy.xcell1.b)={vdd} v(xheavy.xcell1.bb)=0
-.ic v(xheavy.xcell2.a)={vdd} v(xheavy.xcell2.ab)=0 v(xheavy.xcell2.b)=0 v(xheavy.xcell2.bb)={vdd}
-.ic v(xheavy.xcell3.a)={vdd} v(xheavy.xcell3.ab)=0 v(xheavy.xcell3.b)=0 v(xheavy.xcell3.bb)={vdd}
-.ic v(xheavy.xcell4.a)={vdd} v(xheavy.xcell4.ab)=0 v(xheavy.xcell4.b)=0 v(xheavy.xcell4.bb)={vdd}
-.ic v(xheavy.xcell5.a)={vdd} v(xheavy.xcell5.ab)=0 v(xheavy.xcell5.b)=0 v(xheavy.xcell5.bb)={vdd}
-.ic v(xheavy.xcell6.a)={vdd} v(xheavy.xcell6.ab)=0 v(xheavy.xcell6.b)=0 v(xheavy.xcell6.bb)={vdd}
-.ic v(xheavy.xcell7.a)={vdd} v(xheavy.xcell7.ab)=0 v(xheavy.xcell7.b)=0 v(xheavy.xcell7.bb)={vdd}
-.ic v(xheavy.xcell8.a)={vdd} v(xheavy.xcell8.ab)=0 v(xheavy.xcell8.b)=0 v(xheavy.xcell8.bb)={vdd}
-.ic v(xheavy.xcell9.a)={vdd} v(xheavy.xcell9.ab)=0 v(xheavy.xcell9.b)=0 v(xheavy.xcell9.bb)={vdd}
-.ic v(xheavy.xcell10.a)={vdd} v(xheavy.xcell10.ab)=0 v(xheavy.xcell10.b)=0 v(xheavy.xcell10.bb)={vdd}
-.ic v(xheavy.xcell11.a)={vdd} v(xheavy.xcell11.ab)=0 v(xheavy.xcell11.b)=0 v(xheavy.xcell11.bb)={vdd}
-.ic v(xheavy.xcell12.a)={vdd} v(xheavy.xcell12.ab)=0 v(xheavy.xcell12.b)=0 v(xheavy.xcell12.bb)={vdd}
-.ic v(xheavy.xcell13.a)={vdd} v(xheavy.xcell13.ab)=0 v(xheavy.xcell13.b)=0 v(xheavy.xcell13.bb)={vdd}
-.ic v(xheavy.xcell14.a)=0 v(xheavy.xcell14.ab)={vdd} v(xheavy.xcell14.b)={vdd} v(xheavy.xcell14.bb)=0
-.ic v(xheavy.xcell15.a)={vdd} v(xheavy.xcell15.ab)=0 v(xheavy.xcell15.b)=0 v(xheavy.xcell15.bb)={vdd}
-.ic v(xnear_b.xcell0.a)=0 v(xnear_b.xcell0.ab)={vdd} v(xnear_b.xcell0.b)={vdd} v(xnear_b.xcell0.bb)=0
-.ic v(xnear_b.xcell1.a)=0 v(xnear_b.xcell1.ab)={vdd} v(xnear_b.xcell1.b)={vdd} v(xnear_b.xcell1.bb)=0
-.ic v(xnear_b.xcell2.a)={vdd} v(xnear_b.xcell2.ab)=0 v(xnear_b.xcell2.b)=0 v(xnear_b.xcell2.bb)={vdd}
-.ic v(xnear_b.xcell3.a)={vdd} v(xnear_b.xcell3.ab)=0 v(xnear_b.xcell3.b)=0 v(xnear_b.xcell3.bb)={vdd}
-.ic v(xnear_b.xcell4.a)={vdd} v(xnear_b.xcell4.ab)=0 v(xnear_b.xcell4.b)=0 v(xnear_b.xcell4.bb)={vdd}
-.ic v(xnear_b.xcell5.a)={vdd} v(xnear_b.xcell5.ab)=0 v(xnear_b.xcell5.b)=0 v(xnear_b.xcell5.bb)={vdd}
-.ic v(xnear_b.xcell6.a)={vdd} v(xnear_b.xcell6.ab)=0 v(xnear_b.xcell6.b)=0 v(xnear_b.xcell6.bb)={vdd}
-.ic v(xnear_b.xcell7.a)={vdd} v(xnear_b.xcell7.ab)=0 v(xnear_b.xcell7.b)=0 v(xnear_b.xcell7.bb)={vdd}
-.ic v(xnear_b.xcell8.a)={vdd} v(xnear_b.xcell8.ab)=0 v(xnear_b.xcell8.b)=0 v(xnear_b.xcell8.bb)={vdd}
-.ic v(xnear_b.xcell9.a)={vdd} v(xnear_b.xcell9.ab)=0 v(xnear_b.xcell9.b)=0 v(xnear_b.xcell9.bb)={vdd}
-.ic v(xnear_b.xcell10.a)={vdd} v(xnear_b.xcell10.ab)=0 v(xnear_b.xcell10.b)=0 v(xnear_b.xcell10.bb)={vdd}
-.ic v(xnear_b.xcell11.a)={vdd} v(xnear_b.xcell11.ab)=0 v(xnear_b.xcell11.b)=0 v(xnear_b.xcell11.bb)={vdd}
-.ic v(xnear_b.xcell12.a)={vdd} v(xnear_b.xcell12.ab)=0 v(xnear_b.xcell12.b)=0 v(xnear_b.xcell12.bb)={vdd}
-.ic v(xnear_b.xcell13.a)={vdd} v(xnear_b.xcell13.ab)=0 v(xnear_b.xcell13.b)=0 v(xnear_b.xcell13.bb)={vdd}
-.ic v(xnear_b.xcell14.a)=0 v(xnear_b.xcell14.ab)={vdd} v(xnear_b.xcell14.b)={vdd} v(xnear_b.xcell14.bb)=0
-.ic v(xnear_b.xcell15.a)={vdd} v(xnear_b.xcell15.ab)=0 v(xnear_b.xcell15.b)=0 v(xnear_b.xcell15.bb)={vdd}
-.ic v(xnear_a.xcell0.a)={vdd} v(xnear_a.xcell0.ab)=0 v(xnear_a.xcell0.b)=0 v(xnear_a.xcell0.bb)={vdd}
-.ic v(xnear_a.xcell1.a)={vdd} v(xnear_a.xcell1.ab)=0 v(xnear_a.xcell1.b)=0 v(xnear_a.xcell1.bb)={vdd}
-.ic v(xnear_a.xcell2.a)={vdd} v(xnear_a.xcell2.ab)=0 v(xnear_a.xcell2.b)=0 v(xnear_a.xcell2.bb)={vdd}
-.ic v(xnear_a.xcell3.a)={vdd} v(xnear_a.xcell3.ab)=0 v(xnear_a.xcell3.b)=0 v(xnear_a.xcell3.bb)={vdd}
-.ic v(xnear_a.xcell4.a)={vdd} v(xnear_a.xcell4.ab)=0 v(xnear_a.xcell4.b)=0 v(xnear_a.xcell4.bb)={vdd}
-.ic v(xnear_a.xcell5.a)={vdd} v(xnear_a.xcell5.ab)=0 v(xnear_a.xcell5.b)=0 v(xnear_a.xcell5.bb)={vdd}
-.ic v(xnear_a.xcell6.a)={vdd} v(xnear_a.xcell6.ab)=0 v(xnear_a.xcell6.b)=0 v(xnear_a.xcell6.bb)={vdd}
-.ic v(xnear_a.xcell7.a)={vdd} v(xnear_a.xcell7.ab)=0 v(xnear_a.xcell7.b)=0 v(xnear_a.xcell7.bb)={vdd}
-.ic v(xnear_a.xcell8.a)={vdd} v(xnear_a.xcell8.ab)=0 v(xnear_a.xcell8.b)=0 v(xnear_a.xcell8.bb)={vdd}
-.ic v(xnear_a.xcell9.a)={vdd} v(xnear_a.xcell9.ab)=0 v(xnear_a.xcell9.b)=0 v(xnear_a.xcell9.bb)={vdd}
-.ic v(xnear_a.xcell10.a)={vdd} v(xnear_a.xcell10.ab)=0 v(xnear_a.xcell10.b)=0 v(xnear_a.xcell10.bb)={vdd}
-.ic v(xnear_a.xcell11.a)={vdd} v(xnear_a.xcell11.ab)=0 v(xnear_a.xcell11.b)=0 v(xnear_a.xcell11.bb)={vdd}
-.ic v(xnear_a.xcell12.a)={vdd} v(xnear_a.xcell12.ab)=0 v(xnear_a.xcell12.b)=0 v(xnear_a.xcell12.bb)={vdd}
-.ic v(xnear_a.xcell13.a)={vdd} v(xnear_a.xcell13.ab)=0 v(xnear_a.xcell13.b)=0 v(xnear_a.xcell13.bb)={vdd}
-.ic v(xnear_a.xcell14.a)=0 v(xnear_a.xcell14.ab)={vdd} v(xnear_a.xcell14.b)={vdd} v(xnear_a.xcell14.bb)=0
-.ic v(xnear_a.xcell15.a)={vdd} v(xnear_a.xcell15.ab)=0 v(xnear_a.xcell15.b)=0 v(xnear_a.xcell15.bb)={vdd}
-.ic v(xfar_b.xcell0.a)={vdd} v(xfar_b.xcell0.ab)=0 v(xfar_b.xcell0.b)=0 v(xfar_b.xcell0.bb)={vdd}
-.ic v(xfar_b.xcell1.a)=0 v(xfar_b.xcell1.ab)={vdd} v(xfar_b.xcell1.b)={vdd} v(xfar_b.xcell1.bb)=0
-.ic v(xfar_b.xcell2.a)={vdd} v(xfar_b.xcell2.ab)=0 v(xfar_b.xcell2.b)=0 v(xfar_b.xcell2.bb)={vdd}
-.ic v(xfar_b.xcell3.a)={vdd} v(xfar_b.xcell3.ab)=0 v(xfar_b.xcell3.b)=0 v(xfar_b.xcell3.bb)={vdd}
-.ic v(xfar_b.xcell4.a)={vdd} v(xfar_b.xcell4.ab)=0 v(xfar_b.xcell4.b)=0 v(xfar_b.xcell4.bb)={vdd}
-.ic v(xfar_b.xcell5.a)={vdd} v(xfar_b.xcell5.ab)=0 v(xfar_b.xcell5.b)=0 v(xfar_b.xcell5.bb)={vdd}
-.ic v(xfar_b.xcell6.a)={vdd} v(xfar_b.xcell6.ab)=0 v(xfar_b.xcell6.b)=0 v(xfar_b.xcell6.bb)={vdd}
-.ic v(xfar_b.xcell7.a)={vdd} v(xfar_b.xcell7.ab)=0 v(xfar_b.xcell7.b)=0 v(xfar_b.xcell7.bb)={vdd}
-.ic v(xfar_b.xcell8.a)={vdd} v(xfar_b.xcell8.ab)=0 v(xfar_b.xcell8.b)=0 v(xfar_b.xcell8.bb)={vdd}
-.ic v(xfar_b.xcell9.a)={vdd} v(xfar_b.xcell9.ab)=0 v(xfar_b.xcell9.b)=0 v(xfar_b.xcell9.bb)={vdd}
-.ic v(xfar_b.xcell10.a)={vdd} v(xfar_b.xcell10.ab)=0 v(xfar_b.xcell10.b)=0 v(xfar_b.xcell10.bb)={vdd}
-.ic v(xfar_b.xcell11.a)={vdd} v(xfar_b.xcell11.ab)=0 v(xfar_b.xcell11.b)=0 v(xfar_b.xcell11.bb)={vdd}
-.ic v(xfar_b.xcell12.a)={vdd} v(xfar_b.xcell12.ab)=0 v(xfar_b.xcell12.b)=0 v(xfar_b.xcell12.bb)={vdd}
-.ic v(xfar_b.xcell13.a)={vdd} v(xfar_b.xcell13.ab)=0 v(xfar_b.xcell13.b)=0 v(xfar_b.xcell13.bb)={vdd}
-.ic v(xfar_b.xcell14.a)=0 v(xfar_b.xcell14.ab)={vdd} v(xfar_b.xcell14.b)={vdd} v(xfar_b.xcell14.bb)=0
-.ic v(xfar_b.xcell15.a)=0 v(xfar_b.xcell15.ab)={vdd} v(xfar_b.xcell15.b)={vdd} v(xfar_b.xcell15.bb)=0
-.ic v(xfar_a.xcell0.a)={vdd} v(xfar_a.xcell0.ab)=0 v(xfar_a.xcell0.b)=0 v(xfar_a.xcell0.bb)={vdd}
-.ic v(xfar_a.xcell1.a)=0 v(xfar_a.xcell1.ab)={vdd} v(xfar_a.xcell1.b)={vdd} v(xfar_a.xcell1.bb)=0
-.ic v(xfar_a.xcell2.a)={vdd} v(xfar_a.xcell2.ab)=0 v(xfar_a.xcell2.b)=0 v(xfar_a.xcell2.bb)={vdd}
-.ic v(xfar_a.xcell3.a)={vdd} v(xfar_a.xcell3.ab)=0 v(xfar_a.xcell3.b)=0 v(xfar_a.xcell3.bb)={vdd}
-.ic v(xfar_a.xcell4.a)={vdd} v(xfar_a.xcell4.ab)=0 v(xfar_a.xcell4.b)=0 v(xfar_a.xcell4.bb)={vdd}
-.ic v(xfar_a.xcell5.a)={vdd} v(xfar_a.xcell5.ab)=0 v(xfar_a.xcell5.b)=0 v(xfar_a.xcell5.bb)={vdd}
-.ic v(xfar_a.xcell6.a)={vdd} v(xfar_a.xcell6.ab)=0 v(xfar_a.xcell6.b)=0 v(xfar_a.xcell6.bb)={vdd}
-.ic v(xfar_a.xcell7.a)={vdd} v(xfar_a.xcell7.ab)=0 v(xfar_a.xcell7.b)=0 v(xfar_a.xcell7.bb)={vdd}
-.ic v(xfar_a.xcell8.a)={vdd} v(xfar_a.xcell8.ab)=0 v(xfar_a.xcell8.b)=0 v(xfar_a.xcell8.bb)={vdd}
-.ic v(xfar_a.xcell9.a)={vdd} v(xfar_a.xcell9.ab)=0 v(xfar_a.xcell9.b)=0 v(xfar_a.xcell9.bb)={vdd}
-.ic v(xfar_a.xcell10.a)={vdd} v(xfar_a.xcell10.ab)=0 v(xfar_a.xcell10.b)=0 v(xfar_a.xcell10.bb)={vdd}
-.ic v(xfar_a.xcell11.a)={vdd} v(xfar_a.xcell11.ab)=0 v(xfar_a.xcell11.b)=0 v(xfar_a.xcell11.bb)={vdd}
-.ic v(xfar_a.xcell12.a)={vdd} v(xfar_a.xcell12.ab)=0 v(xfar_a.xcell12.b)=0 v(xfar_a.xcell12.bb)={vdd}
-.ic v(xfar_a.xcell13.a)={vdd} v(xfar_a.xcell13.ab)=0 v(xfar_a.xcell13.b)=0 v(xfar_a.xcell13.bb)={vdd}
-.ic v(xfar_a.xcell14.a)={vdd} v(xfar_a.xcell14.ab)=0 v(xfar_a.xcell14.b)=0 v(xfar_a.xcell14.bb)={vdd}
-.ic v(xfar_a.xcell15.a)={vdd} v(xfar_a.xcell15.ab)=0 v(xfar_a.xcell15.b)=0 v(xfar_a.xcell15.bb)={vdd}
++ ml2 vdd 0 tcam_row
+.ic v(xheavy.xcell0.a)=1.5 v(xheavy.xcell0.ab)=0 v(xheavy.xcell0.b)=0 v(xheavy.xcell0.bb)=1.5
+.ic v(xheavy.xcell1.a)=0 v(xheavy.xcell1.ab)=1.5 v(xheavy.xcell1.b)=1.5 v(xheavy.xcell1.bb)=0
+.ic v(xheavy.xcell2.a)=1.5 v(xheavy.xcell2.ab)=0 v(xheavy.xcell2.b)=0 v(xheavy.xcell2.bb)=1.5
+.ic v(xheavy.xcell3.a)=1.5 v(xheavy.xcell3.ab)=0 v(xheavy.xcell3.b)=0 v(xheavy.xcell3.bb)=1.5
+.ic v(xheavy.xcell4.a)=1.5 v(xheavy.xcell4.ab)=0 v(xheavy.xcell4.b)=0 v(xheavy.xcell4.bb)=1.5
+.ic v(xheavy.xcell5.a)=1.5 v(xheavy.xcell5.ab)=0 v(xheavy.xcell5.b)=0 v(xheavy.xcell5.bb)=1.5
+.ic v(xheavy.xcell6.a)=1.5 v(xheavy.xcell6.ab)=0 v(xheavy.xcell6.b)=0 v(xheavy.xcell6.bb)=1.5
+.ic v(xheavy.xcell7.a)=1.5 v(xheavy.xcell7.ab)=0 v(xheavy.xcell7.b)=0 v(xheavy.xcell7.bb)=1.5
+.ic v(xheavy.xcell8.a)=1.5 v(xheavy.xcell8.ab)=0 v(xheavy.xcell8.b)=0 v(xheavy.xcell8.bb)=1.5
+.ic v(xheavy.xcell9.a)=1.5 v(xheavy.xcell9.ab)=0 v(xheavy.xcell9.b)=0 v(xheavy.xcell9.bb)=1.5
+.ic v(xheavy.xcell10.a)=1.5 v(xheavy.xcell10.ab)=0 v(xheavy.xcell10.b)=0 v(xheavy.xcell10.bb)=1.5
+.ic v(xheavy.xcell11.a)=1.5 v(xheavy.xcell11.ab)=0 v(xheavy.xcell11.b)=0 v(xheavy.xcell11.bb)=1.5
+.ic v(xheavy.xcell12.a)=1.5 v(xheavy.xcell12.ab)=0 v(xheavy.xcell12.b)=0 v(xheavy.xcell12.bb)=1.5
+.ic v(xheavy.xcell13.a)=1.5 v(xheavy.xcell13.ab)=0 v(xheavy.xcell13.b)=0 v(xheavy.xcell13.bb)=1.5
+.ic v(xheavy.xcell14.a)=0 v(xheavy.xcell14.ab)=1.5 v(xheavy.xcell14.b)=1.5 v(xheavy.xcell14.bb)=0
+.ic v(xheavy.xcell15.a)=1.5 v(xheavy.xcell15.ab)=0 v(xheavy.xcell15.b)=0 v(xheavy.xcell15.bb)=1.5
+.ic v(xfar_b.xcell0.a)=1.5 v(xfar_b.xcell0.ab)=0 v(xfar_b.xcell0.b)=0 v(xfar_b.xcell0.bb)=1.5
+.ic v(xfar_b.xcell1.a)=0 v(xfar_b.xcell1.ab)=1.5 v(xfar_b.xcell1.b)=1.5 v(xfar_b.xcell1.bb)=0
+.ic v(xfar_b.xcell2.a)=1.5 v(xfar_b.xcell2.ab)=0 v(xfar_b.xcell2.b)=0 v(xfar_b.xcell2.bb)=1.5
+.ic v(xfar_b.xcell3.a)=1.5 v(xfar_b.xcell3.ab)=0 v(xfar_b.xcell3.b)=0 v(xfar_b.xcell3.bb)=1.5
+.ic v(xfar_b.xcell4.a)=1.5 v(xfar_b.xcell4.ab)=0 v(xfar_b.xcell4.b)=0 v(xfar_b.xcell4.bb)=1.5
+.ic v(xfar_b.xcell5.a)=1.5 v(xfar_b.xcell5.ab)=0 v(xfar_b.xcell5.b)=0 v(xfar_b.xcell5.bb)=1.5
+.ic v(xfar_b.xcell6.a)=1.5 v(xfar_b.xcell6.ab)=0 v(xfar_b.xcell6.b)=0 v(xfar_b.xcell6.bb)=1.5
+.ic v(xfar_b.xcell7.a)=1.5 v(xfar_b.xcell7.ab)=0 v(xfar_b.xcell7.b)=0 v(xfar_b.xcell7.bb)=1.5
+.ic v(xfar_b.xcell8.a)=1.5 v(xfar_b.xcell8.ab)=0 v(xfar_b.xcell8.b)=0 v(xfar_b.xcell8.bb)=1.5
+.ic v(xfar_b.xcell9.a)=1.5 v(xfar_b.xcell9.ab)=0 v(xfar_b.xcell9.b)=0 v(xfar_b.xcell9.bb)=1.5
+.ic v(xfar_b.xcell10.a)=1.5 v(xfar_b.xcell10.ab)=0 v(xfar_b.xcell10.b)=0 v(xfar_b.xcell10.bb)=1.5
+.ic v(xfar_b.xcell11.a)=1.5 v(xfar_b.xcell11.ab)=0 v(xfar_b.xcell11.b)=0 v(xfar_b.xcell11.bb)=1.5
+.ic v(xfar_b.xcell12.a)=1.5 v(xfar_b.xcell12.ab)=0 v(xfar_b.xcell12.b)=0 v(xfar_b.xcell12.bb)=1.5
+.ic v(xfar_b.xcell13.a)=1.5 v(xfar_b.xcell13.ab)=0 v(xfar_b.xcell13.b)=0 v(xfar_b.xcell13.bb)=1.5
+.ic v(xfar_b.xcell14.a)=0 v(xfar_b.xcell14.ab)=1.5 v(xfar_b.xcell14.b)=1.5 v(xfar_b.xcell14.bb)=0
+.ic v(xfar_b.xcell15.a)=0 v(xfar_b.xcell15.ab)=1.5 v(xfar_b.xcell15.b)=1.5 v(xfar_b.xcell15.bb)=0
+.ic v(xfar_a.xcell0.a)=1.5 v(xfar_a.xcell0.ab)=0 v(xfar_a.xcell0.b)=0 v(xfar_a.xcell0.bb)=1.5
+.ic v(xfar_a.xcell1.a)=0 v(xfar_a.xcell1.ab)=1.5 v(xfar_a.xcell1.b)=1.5 v(xfar_a.xcell1.bb)=0
+.ic v(xfar_a.xcell2.a)=1.5 v(xfar_a.xcell2.ab)=0 v(xfar_a.xcell2.b)=0 v(xfar_a.xcell2.bb)=1.5
+.ic v(xfar_a.xcell3.a)=1.5 v(xfar_a.xcell3.ab)=0 v(xfar_a.xcell3.b)=0 v(xfar_a.xcell3.bb)=1.5
+.ic v(xfar_a.xcell4.a)=1.5 v(xfar_a.xcell4.ab)=0 v(xfar_a.xcell4.b)=0 v(xfar_a.xcell4.bb)=1.5
+.ic v(xfar_a.xcell5.a)=1.5 v(xfar_a.xcell5.ab)=0 v(xfar_a.xcell5.b)=0 v(xfar_a.xcell5.bb)=1.5
+.ic v(xfar_a.xcell6.a)=1.5 v(xfar_a.xcell6.ab)=0 v(xfar_a.xcell6.b)=0 v(xfar_a.xcell6.bb)=1.5
+.ic v(xfar_a.xcell7.a)=1.5 v(xfar_a.xcell7.ab)=0 v(xfar_a.xcell7.b)=0 v(xfar_a.xcell7.bb)=1.5
+.ic v(xfar_a.xcell8.a)=1.5 v(xfar_a.xcell8.ab)=0 v(xfar_a.xcell8.b)=0 v(xfar_a.xcell8.bb)=1.5
+.ic v(xfar_a.xcell9.a)=1.5 v(xfar_a.xcell9.ab)=0 v(xfar_a.xcell9.b)=0 v(xfar_a.xcell9.bb)=1.5
+.ic v(xfar_a.xcell10.a)=1.5 v(xfar_a.xcell10.ab)=0 v(xfar_a.xcell10.b)=0 v(xfar_a.xcell10.bb)=1.5
+.ic v(xfar_a.xcell11.a)=1.5 v(xfar_a.xcell11.ab)=0 v(xfar_a.xcell11.b)=0 v(xfar_a.xcell11.bb)=1.5
+.ic v(xfar_a.xcell12.a)=1.5 v(xfar_a.xcell12.ab)=0 v(xfar_a.xcell12.b)=0 v(xfar_a.xcell12.bb)=1.5
+.ic v(xfar_a.xcell13.a)=1.5 v(xfar_a.xcell13.ab)=0 v(xfar_a.xcell13.b)=0 v(xfar_a.xcell13.bb)=1.5
+.ic v(xfar_a.xcell14.a)=1.5 v(xfar_a.xcell14.ab)=0 v(xfar_a.xcell14.b)=0 v(xfar_a.xcell14.bb)=1.5
+.ic v(xfar_a.xcell15.a)=1.5 v(xfar_a.xcell15.ab)=0 v(xfar_a.xcell15.b)=0 v(xfar_a.xcell15.bb)=1.5
 
-* the other eleven amplifiers see a line of about average load, an estimate
+* the other amplifiers see a line of about average load, an estimate
+cspare3 ml3 0 40f
+cspare4 ml4 0 40f
 cspare5 ml5 0 40f
 cspare6 ml6 0 40f
 cspare7 ml7 0 40f
@@ -193,32 +158,25 @@ xsense ml0 ml1 ml2 ml3 ml4 ml5 ml6 ml7 ml8 ml9 ml10 ml11 ml12 ml13 ml14 ml15
 xflag0 sout0 strb match0 vdd 0 output_latch
 xflag1 sout1 strb match1 vdd 0 output_latch
 xflag2 sout2 strb match2 vdd 0 output_latch
-xflag3 sout3 strb match3 vdd 0 output_latch
-xflag4 sout4 strb match4 vdd 0 output_latch
 cflag0 match0 0 12f
 cflag1 match1 0 12f
 cflag2 match2 0 12f
-cflag3 match3 0 12f
-cflag4 match4 0 12f
 
 .control
 set num_threads=1
-save v(strb) v(match0) v(match1) v(match2) v(match3) v(match4) v(xsense.xamp0.d1) v(xsense.xamp1.d1) v(xsense.xamp2.d1) v(xsense.xamp3.d1) v(xsense.xamp4.d1)
+save v(strb) v(match0) v(match1) v(match2) v(xsense.xamp0.d1) v(xsense.xamp1.d1) v(xsense.xamp2.d1)
 tran 0.1n 8n
 meas tran t_strobe when v(strb)=$&half_vdda rise=1
+
+* separation at the mirror gate, the last analog node before the comparison with ITH
 meas tran d1_0 find v(xsense.xamp0.d1) at=t_strobe
 meas tran d1_1 find v(xsense.xamp1.d1) at=t_strobe
 meas tran d1_2 find v(xsense.xamp2.d1) at=t_strobe
-meas tran d1_3 find v(xsense.xamp3.d1) at=t_strobe
-meas tran d1_4 find v(xsense.xamp4.d1) at=t_strobe
 meas tran flag0 find v(match0) at=7.9n
 meas tran flag1 find v(match1) at=7.9n
 meas tran flag2 find v(match2) at=7.9n
-meas tran flag3 find v(match3) at=7.9n
-meas tran flag4 find v(match4) at=7.9n
-let errors = (flag0 lt $&half_vdda) + (flag1 gt $&half_vdda) + (flag2 gt $&half_vdda) + (flag3 gt $&half_vdda) + (flag4 gt $&half_vdda)
-let closest = min(min(min(d1_1, d1_2), d1_3), d1_4)
-let separation_mv = (closest - d1_0) * 1e3
+let errors = (flag0 lt $&half_vdda) + (flag1 gt $&half_vdda) + (flag2 gt $&half_vdda)
+let separation_mv = (min(d1_1, d1_2) - d1_0) * 1e3
 let t_strobe_ns = t_strobe * 1e9
 echo "errors = $&errors"
 echo "separation_mv = $&separation_mv"

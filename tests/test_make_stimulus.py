@@ -317,7 +317,8 @@ def test_wake_pattern_write_under_power_down():
     release = next(index for index in range(write, len(pattern.cycles)) if pattern.cycles[index].pd == 0)
     assert release > write + 1
     after = pattern.cycles[release:]
-    assert len(after) >= 20 and all(cycle.operation == "search" for cycle in after)
+    # ten searches cover 100 ns after the release; a slower wake-up fails the bench
+    assert len(after) >= 10 and all(cycle.operation == "search" for cycle in after)
     assert len(seen) == len(after)
     start = make_stimulus.initial_words(pattern)[cycle.row]
     for key, words in seen:
