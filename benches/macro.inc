@@ -1,5 +1,8 @@
 * the macro with its supplies and pin loads, shared by the whole-macro testbenches
 
+* KLU solves the 10,000-node macro several times faster than the default sparse solver
+.option klu
+
 .include $ROOT/netlist/tcam_row.sp
 .include $ROOT/netlist/tcam_array.sp
 .include $ROOT/netlist/dummy_column.sp

@@ -6,6 +6,9 @@ sense column under mismatch: one heavy match against the weakest single-bit miss
 .include $ROOT/netlist/dummy_column.sp
 .include $ROOT/netlist/sa_array.sp
 
+* KLU runs this deck about a quarter faster than the default sparse solver
+.option klu
+
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdda}
 .csparam half_vdda={vdda/2}

@@ -1,0 +1,52 @@
+Run times
+=========
+
+Every whole-macro run simulates about 7,700 transistors with the kit's continuous models, which take
+about 0.8 MB and 10 us of evaluation each per Newton iteration. A whole-macro run therefore holds about
+6 GB, and ``make check`` runs signoff with three jobs at a time (``SIGNOFF_JOBS``) so that three such
+runs fit the 24 GB machines.
+
+Latch presets are written as plain numbers. With ``{vdd}`` in each of the array's 256 ``.ic`` lines,
+ngspice spent over nine minutes expanding the deck before the transient started; with numbers it
+takes about 40 s.
+
+Search bench
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wall time
+     - Peak memory
+     - Run
+   * - tt
+     - 14 min 4 s
+     - 6.0 GB
+     - ``signoff sim signoff/wolmatchline.toml search --corner tt``, alone on the 8-core machine
+   * - ss_cold, ff_hot, sf_cold, fs_hot
+     - CI_SEARCH_TIMES
+     - about 6 GB
+     - the CI run below
+
+The search run is above the 10-minute aim at every corner.
+
+Other benches at tt
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Wall time
+   * - bias
+     - 16 s
+   * - sense_iv
+     - 14 s
+   * - sense_mc, one sample
+     - 21 s (the 10 s aim is missed)
+
+Continuous integration
+----------------------
+
+CI_WALL_TIME
