@@ -21,19 +21,22 @@ covering run that does not exist in this release; such a run is listed in signof
      - LS is coupled into M1's gate through a MIM capacitor and the gate is reset to VGREF while MLRST
        is high, so M1's overdrive is the bias's. M4 sits in its own n-well.
      - sense_iv prints ``m1_margin_mv`` (drain-source voltage over saturation voltage at the sensor
-       trip) at every corner; sense_poles at sf_cold and ss_cold.
+       trip) at every corner: 352 mV at tt, 115 mV at ss_cold, but only 2 mV at sf_cold, where M1
+       reaches the edge of saturation at the threshold (listed in signoff/pending); sense_poles at
+       sf_cold and ss_cold.
    * - R2
      - Nothing ties M1 to the bias, so the pole ratio drifts from 0.47 to 2.2 over corners.
      - serious
      - M1 is the bias unit (0.5/1) and VGREF is the gate of a replica at the bias's current density,
        so gm1 follows gm(MB1) = 1/R_rep with R_rep four compare stacks in series.
-     - sense_poles at every corner.
+     - sense_poles at every corner: 0.69 (sf_cold) to 1.19 (fs_hot), 0.99 at tt.
    * - R3
      - A half-latch tripping on LS puts the ML-referred threshold outside the window at ss_cold and
        ff_hot.
      - serious
      - The sensor compares a copy of the mirror current with ITH, 1.5 units of M1 biased at VGREF.
-     - sense_iv prints ``threshold_mv`` at every corner; function rows.
+     - sense_iv prints ``threshold_mv`` at every corner: 168 mV (ss_cold) to 222 mV (ff_hot), 191 mV at
+       tt; function rows.
    * - R4
      - Releasing MLRST while the search lines rise lifts every ML above the threshold.
      - serious
@@ -49,7 +52,9 @@ covering run that does not exist in this release; such a run is listed in signof
      - An open-loop inverter strobe cannot serve both ss_cold and ff_hot.
      - serious
      - STRB follows ARM through two current-starved stages biased by VBSN from the beta multiplier.
-     - search_time and function at every corner (not run yet at the corners other than tt); sense_errors.
+     - search_time and function at every corner. Not closed: the strobe does not track the heavy
+       line well enough (heavy lines missed at fs_hot, search time 7.15 ns at ss_cold); listed in
+       signoff/pending.
    * - R7
      - An excitation sized for an average line leaves the heavy line below the threshold at the strobe.
      - serious
@@ -59,7 +64,9 @@ covering run that does not exist in this release; such a run is listed in signof
      - Write ratios sized at the wrong skew corner.
      - serious
      - The cell is sized at fs (slow NMOS access against fast PMOS pull-up).
-     - search bench at fs_hot (its writes); the corner crossings outside CI are not run yet.
+     - search bench at fs_hot: the written light words 14 and 15 read back correctly there; the
+       heavy matched lines, preset or written, read as misses, a sensing fault that hides whether
+       words 0 and 12 were written. The corner crossings outside CI are not run yet.
    * - R9
      - The whole-macro runs and mismatch runs do not fit the CI time.
      - serious
