@@ -179,12 +179,18 @@ def test_missing_valid_is_slow(tmp_path):
     assert "VALID" in result.stderr
 
 
-def test_wake_time(tmp_path):
+def wake_record(tmp_path):
+    """Six searches whose first two read wrong; the third is the first right one."""
     flags = ["0000000000000001", "0000000000000011"] * 3
     seen = ["0000000000000000", "0000000000000001"] + flags[2:]
     time, waves, rises = record(seen, [1.2e-9, 1.4e-9, 1.6e-9, 1.2e-9, 1.2e-9, 1.2e-9], [0.8e-9] * 6, [0.3e-9] * 6)
     write_pairs(tmp_path / "waves.txt", time, waves)
     write_expect(tmp_path / "search.expect", rises, flags)
+    return rises
+
+
+def test_wake_time(tmp_path):
+    rises = wake_record(tmp_path)
     result = run(tmp_path / "search.expect", tmp_path / "waves.txt", "--wake", "7")
     assert result.returncode == 0, result.stderr
     assert result.stdout.strip().startswith("t_wake_ns = ")
@@ -284,11 +290,7 @@ def test_missing_files_fail(good):
 
 
 def test_wake_from_the_last_release_in_the_expect_file(tmp_path):
-    flags = ["0000000000000001", "0000000000000011"] * 3
-    seen = ["0000000000000000", "0000000000000001"] + flags[2:]
-    time, waves, rises = record(seen, [1.2e-9, 1.4e-9, 1.6e-9, 1.2e-9, 1.2e-9, 1.2e-9], [0.8e-9] * 6, [0.3e-9] * 6)
-    write_pairs(tmp_path / "waves.txt", time, waves)
-    write_expect(tmp_path / "search.expect", rises, flags)
+    rises = wake_record(tmp_path)
     with open(tmp_path / "search.expect", "a") as expect:
         expect.write("# pd_fall_s 2e-09\n# pd_rise_s 4e-09\n# pd_fall_s 7e-09\n")
     result = run(tmp_path / "search.expect", tmp_path / "waves.txt", "--wake", "release")

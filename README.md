@@ -22,12 +22,24 @@ transistor level, writing and searching its pattern at typical.
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells under the hand-written levels), in a run
-of `signoff sim signoff/wolmatchline.toml BENCH --corner CORNER` recorded in `doc/runtime.rst`. No figure
-comes from an extraction or from the model yet. The specification's limits are in
-`signoff/wolmatchline.limits.toml`; every row not yet met is listed in `signoff/pending`.
+Figures are from the schematic in the CI run of this release (`bash .ci/run`, which runs
+`signoff run` at every corner); the bias and sense_iv figures were also reproduced one corner at a time
+with `signoff sim`. None comes from an extraction or from the model yet.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corners | Met |
+|---|---|---|---|---|
+| function_tt: wrong flags, full pattern | 0 | 1 (MATCH14 in search 7) | tt | no |
+| function: wrong flags, full pattern | 0 | 1 (tt), 0 (ss_cold, ff_hot, sf_cold), 15 (fs_hot) | all five | no |
+| search_time: CLK edge to valid flags | 5.0 ns | 4.36 (tt), 7.15 (ss_cold), 3.44 (ff_hot), 6.77 (sf_cold), 3.47 (fs_hot) | all five | no |
+| sense_poles: matched over one-bit-miss pole | 0.5 to 2 | 0.99 (tt), 1.08 (ss_cold), 0.97 (ff_hot), 0.69 (sf_cold), 1.19 (fs_hot) | all five | yes |
+| bias_startup: all-zero to 1 % | 200 ns | 24.4 (tt), 27.8 (ss_cold), 23.6 (ff_hot), 24.9 (sf_cold), 26.6 (fs_hot) ns | all five | yes |
+| bias_loop: peak loop gain | 0.9 | 0.60 (tt), 0.59 (ss_cold), 0.60 (ff_hot), 0.60 (sf_cold), 0.58 (fs_hot) | all five | yes |
+MORE_ROWS
+
+The sense_iv bench also prints the sensor threshold referred to the line, 168 to 222 mV over the
+corners (191 mV at tt), and M1's saturation margin at that threshold, 352 mV at tt but only 2 mV at
+sf_cold. Every row that is not met is in `signoff/pending` with its reason, together with the parts of
+the specification not built yet (sequencer, model, drawn column, datasheet).
 
 ## Use
 
