@@ -6,6 +6,9 @@ about 0.8 MB and 10 us of evaluation each per Newton iteration. A whole-macro ru
 6 GB, and ``make check`` runs signoff with three jobs at a time (``SIGNOFF_JOBS``) so that three such
 runs fit the 24 GB machines.
 
+The whole-macro decks select KLU (``.option klu``), which cut the search run at tt from 14 min 4 s to
+6 min 17 s alone on the machine, with the same figures (one wrong flag, 4.356 ns).
+
 Latch presets are written as plain numbers. With ``{vdd}`` in each of the array's 256 ``.ic`` lines,
 ngspice spent over nine minutes expanding the deck before the transient started; with numbers it
 takes about 40 s.
@@ -21,15 +24,15 @@ Search bench
      - Peak memory
      - Run
    * - tt
-     - 14 min 4 s
-     - 6.0 GB
+     - 6 min 17 s
+     - 6.1 GB
      - ``signoff sim signoff/wolmatchline.toml search --corner tt``, alone on the 8-core machine
-   * - ss_cold, ff_hot, sf_cold, fs_hot
-     - CI_SEARCH_TIMES
-     - about 6 GB
-     - the CI run below
+   * - tt, ss_cold, ff_hot, sf_cold, fs_hot
+     - 6 min 8 s, 5 min 46 s, 6 min 25 s, 8 min 30 s, 6 min 14 s
+     - about 6 GB each
+     - the CI run below, three runs at a time
 
-The search run is above the 10-minute aim at every corner.
+The search run stays under the 10-minute aim at every corner. A sense_mc sample took about 20 s.
 
 Other benches at tt
 -------------------

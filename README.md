@@ -34,7 +34,10 @@ with `signoff sim`. None comes from an extraction or from the model yet.
 | sense_poles: matched over one-bit-miss pole | 0.5 to 2 | 0.99 (tt), 1.08 (ss_cold), 0.97 (ff_hot), 0.69 (sf_cold), 1.19 (fs_hot) | all five | yes |
 | bias_startup: all-zero to 1 % | 200 ns | 24.4 (tt), 27.8 (ss_cold), 23.6 (ff_hot), 24.9 (sf_cold), 26.6 (fs_hot) ns | all five | yes |
 | bias_loop: peak loop gain | 0.9 | 0.60 (tt), 0.59 (ss_cold), 0.60 (ff_hot), 0.60 (sf_cold), 0.58 (fs_hot) | all five | yes |
-MORE_ROWS
+| sensing_energy: VDDA energy per bit per search, one match | 10 fJ | 16.8 fJ | tt | no |
+| search_power: all supplies, 100 MHz random searches | 1.0 mW | 0.98 mW | tt | yes |
+| wake_up: PD release to the first correct search | 200 ns | 37.3 (tt), 36.5 (ff_hot), 39.7 (sf_cold); none within 100 ns at ss_cold and fs_hot | all five | no |
+| pd_leakage (reported): supply current in PD, clock running | none | 185 uA (ff_hot); 56.6 uA at tt | ff_hot | stretch |
 
 The sense_iv bench also prints the sensor threshold referred to the line, 168 to 222 mV over the
 corners (191 mV at tt), and M1's saturation margin at that threshold, 352 mV at tt but only 2 mV at
