@@ -52,4 +52,8 @@ Other benches at tt
 Continuous integration
 ----------------------
 
-CI_WALL_TIME
+The CI run of this release (``bash .ci/run`` in a clean clone with an empty HOME, 8 cores, three
+signoff jobs at a time) started at the search benches and had run for 58 minutes when the 300 mismatch
+samples of sense_mc were four fifths done; its last checks were still running when this was written.
+The 30-minute aim is missed. sense_mc's 300 samples (two temperatures and the 1.5 V stretch row) take
+about half of the run.
