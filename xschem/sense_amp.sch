@@ -21,7 +21,7 @@ T {coupling into M1, gate reset to VGREF} 400 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -300 0 0 {name=C1 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -330 0 0 {name=l9 lab=LS}
 C {devices/lab_pin.sym} 420 -270 0 0 {name=l10 lab=G}
-T {about 50 fF, four times M1's gate: ratio near 0.8} 450 -320 0 0 0.2 0.2 {}
+T {about 20 fF, five times M1's gate: ratio near 0.8} 450 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -150 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -180 0 0 {name=l11 lab=G}
 C {devices/lab_pin.sym} 380 -150 2 0 {name=l12 lab=MLRST}
