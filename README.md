@@ -22,9 +22,10 @@ transistor level, writing and searching its pattern at typical.
 
 ## Results
 
-Figures are from the schematic in the CI run of this release (`bash .ci/run`, which runs
-`signoff run` at every corner); the bias and sense_iv figures were also reproduced one corner at a time
-with `signoff sim`. None comes from an extraction or from the model yet.
+Figures are from the schematic. The sense_poles, bias_startup and bias_loop figures come from
+`signoff sim signoff/wolmatchline.toml BENCH --corner CORNER`, one corner at a time; the others from the
+CI run of this release (`bash .ci/run`, which runs `signoff run` at every corner). None comes from an
+extraction or from the model yet.
 
 | Row | Limit | Figure | Corners | Met |
 |---|---|---|---|---|
@@ -34,6 +35,7 @@ with `signoff sim`. None comes from an extraction or from the model yet.
 | sense_poles: matched over one-bit-miss pole | 0.5 to 2 | 0.99 (tt), 1.08 (ss_cold), 0.97 (ff_hot), 0.69 (sf_cold), 1.19 (fs_hot) | all five | yes |
 | bias_startup: all-zero to 1 % | 200 ns | 24.4 (tt), 27.8 (ss_cold), 23.6 (ff_hot), 24.9 (sf_cold), 26.6 (fs_hot) ns | all five | yes |
 | bias_loop: peak loop gain | 0.9 | 0.60 (tt), 0.59 (ss_cold), 0.60 (ff_hot), 0.60 (sf_cold), 0.58 (fs_hot) | all five | yes |
+| sense_errors, sense_separation: 100 mismatch runs at 1.62 V slow | 0 errors, mean above 6 sigma | not measured: the strobe falls outside the bench's 8 ns window | ss_cold at -40 C and 125 C | no |
 | sensing_energy: VDDA energy per bit per search, one match | 10 fJ | 16.8 fJ | tt | no |
 | search_power: all supplies, 100 MHz random searches | 1.0 mW | 0.98 mW | tt | yes |
 | wake_up: PD release to the first correct search | 200 ns | 37.3 (tt), 36.5 (ff_hot), 39.7 (sf_cold); none within 100 ns at ss_cold and fs_hot | all five | no |
