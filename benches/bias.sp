@@ -30,7 +30,8 @@ vdda vdda 0 {vdda}
 * the ac copy has its own supply, held at zero during the transient to keep it short
 vdda_ac vdda_ac 0 0
 .csparam vdda_value={vdda}
-vpd pd_drive 0 pwl(0 {vdda} 1n {vdda} 1.1n 0)
+* PD comes from the core, so it swings to vdd
+vpd pd_drive 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 rpd pd_drive pd 1k
 vb0 bias0 0 0
 vb1 bias1 0 0

@@ -53,7 +53,5 @@ Continuous integration
 ----------------------
 
 The CI run of this release (``bash .ci/run`` in a clean clone with an empty HOME, 8 cores, three
-signoff jobs at a time) started at the search benches and had run for 58 minutes when the 300 mismatch
-samples of sense_mc were four fifths done; its last checks were still running when this was written.
-The 30-minute aim is missed. sense_mc's 300 samples (two temperatures and the 1.5 V stretch row) take
-about half of the run.
+signoff jobs at a time) took 66 minutes of wall time and 186 minutes of CPU time. The 30-minute aim is
+missed. sense_mc's 300 samples (two temperatures and the 1.5 V stretch row) take about half of it.
