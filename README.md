@@ -66,7 +66,7 @@ Two commands set up and check the project on a fresh machine:
 | Python 3 with numpy and pytest | stimulus generator, flag checker and their tests |
 | GNU make | the build |
 
-signoff's last line is its verdict, and only SIGNOFF PASS is signed off. This release ends SIGNOFF OPEN:
+signoff's last line is its verdict, and only SIGNOFF PASS is signed off. This release is meant to end SIGNOFF OPEN:
 what fails is listed in `signoff/pending` with its reason.
 
 ## Layout of the repository
