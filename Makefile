@@ -6,7 +6,7 @@ PYTHON ?= python3
 # a whole-macro run holds about 6 GB, so three at a time fit the 24 GB machines
 SIGNOFF_JOBS ?= 3
 
-.PHONY: all netlists stimulus sim check test clean
+.PHONY: all netlists stimulus sim check test duty40 clean
 
 all: netlists
 
@@ -43,6 +43,19 @@ check: netlists test
 	  signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 	@echo "signoff/pending:"; cat signoff/pending
+
+# the 40 % duty search runs outside CI from a root of its own, so that its
+# stimulus never stands in build/stim where the CI search would read it
+DUTY_ROOT := build/duty40
+DUTY_CORNER ?= ss_cold
+
+duty40: netlists
+	rm -rf $(DUTY_ROOT)
+	mkdir -p $(DUTY_ROOT)/build/stim
+	cp -r benches netlist signoff $(DUTY_ROOT)/
+	cp -r build/netlist $(DUTY_ROOT)/build/
+	$(PYTHON) tools/make_stimulus.py --duty 0.4 tests/cases/search_pattern.txt $(DUTY_ROOT)/build/stim/search.sp
+	cd $(DUTY_ROOT) && signoff sim signoff/wolmatchline.toml search --corner $(DUTY_CORNER)
 
 clean:
 	rm -rf build

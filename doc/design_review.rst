@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, working cases by hand
-from the requirement and the plan. A second review of the plan added two cases (S1 and S2). The table
-keeps each finding, its severity, the fix, and the test or run that covers it. "Not run yet" marks a
+from the requirement and the plan. A second review of the plan added two cases (S1 and S2). Release
+0.1 was then reviewed from its netlists and from two search runs that saved the inner nodes, and the
+revised plan by a reviewer who worked cases by arithmetic (R16 to R24). The table keeps each finding,
+its severity, the fix, and the test or run that covers it. "Not run yet" marks a
 covering run that does not exist in this release; such a run is listed in signoff/pending.
 
 .. list-table::
@@ -93,7 +95,8 @@ covering run that does not exist in this release; such a run is listed in signof
      - Transparent input latches reopen before the ss_cold strobe at 40 % duty.
      - moderate
      - Edge-triggered input registers.
-     - a search at 40 % duty (not run yet).
+     - a search at 40 % duty (``make duty40``), run once at ss_cold outside CI: 0 wrong flags,
+       search time 7.061 ns (7.076 ns at 50 % duty with the same deck).
    * - R14
      - The equidistant-pole condition was written wrongly.
      - minor
@@ -118,3 +121,64 @@ covering run that does not exist in this release; such a run is listed in signof
      - The separation is measured at the mirror gate D1 (the M2/M3 gate), the last analog node before
        the comparison with ITH, for the matched row and every miss row at the strobe instant.
      - sense_mc ``separation_mv``.
+   * - R16
+     - The threshold sensor trips 1.1 ns (tt) to 1.5 ns (fs_hot) after the heavy line crosses its
+       static threshold, so the sensor and not the line sets the search time. No copy ratio alone
+       fixes it, because the charge into the sensor node grows only as the line's exponential.
+     - serious
+     - Sensor delay budgeted at 0.6 ns (tt) and 1.0 ns (ss_cold), from input gain, a higher start
+       level and a shorter tau (release 0.2).
+     - not run yet: a sensor-delay figure from sense_iv at every corner; search_time.
+   * - R17
+     - The open-loop starved strobe comes before the heavy lines' sensors at fs_hot and about 3 ns
+       late at ss_cold. A load margin on a replica line cannot cover the sensor's offset (sigma near
+       18 % of the threshold).
+     - serious
+     - A replica word with a raised replica threshold times STRB, and the sensor devices are sized
+       for an offset of at most 5 % (release 0.2).
+     - not run yet: sense_mc time from the heavy SOUT to STRB per sample; the worst such time in the
+       search bench.
+   * - R18
+     - SAEN never reaches the amplifiers, so VDDA draws about 250 uA in every phase (16.8 fJ/bit).
+     - serious
+     - Branches enabled at the CLK rise, G held at VGREF while LS and D1 settle, everything off from
+       the reset after STRB (release 0.2).
+     - sensing_energy (missed, in signoff/pending); the energy bench by group is not built yet.
+   * - R19
+     - MLRST re-asserts 0.07 ns after STRB, so capture relies on the sensor's own delay.
+     - moderate
+     - Resets follow STRB through a delay longer than the output latches' hold time at ff_hot
+       (release 0.2).
+     - not run yet: the shortest STRB-to-SOUT time printed by the search bench.
+   * - R20
+     - With a 0.5 ns step bound the search bench read MATCH14 wrong in search 7 at tt, a flag that a
+       50 ps bound reads right. A global 50 ps bound costs 2.5 times the run time.
+     - moderate
+     - The search deck keeps the 0.5 ns bound and tightens the truncation-error tolerance to
+       trtol = 2, the loosest setting whose flags and times stay put when it is halved.
+     - halving runs of the search bench at tt and ss_cold, recorded in ``doc/runtime.rst``;
+       function_tt.
+   * - R21
+     - Registers and the pulse generator keep switching in power-down (57 uA at tt, 185 uA at ff_hot).
+     - moderate
+     - PD gates the internal clock (release 0.2).
+     - pd_leakage at ff_hot with the clock running (reported, the row is a stretch row).
+   * - R22
+     - M1 has 2 mV of saturation margin at the sensor trip at sf_cold.
+     - serious
+     - M2 and M3 at lower overdrive, or a lower trip current, for 100 mV at every corner (release 0.2).
+     - sense_iv ``m1_margin_mv`` at every corner (listed in signoff/pending).
+   * - R23
+     - With the plan's own caps CI would need about 290 CPU-minutes, past the landing limit on a
+       2-core machine.
+     - serious
+     - The model compares against a short search-path deck, the wake bench is shortened, and CI is
+       budgeted at 180 CPU-minutes.
+     - CI wall and CPU time in ``doc/runtime.rst`` at every landing.
+   * - R24
+     - In power-down the seventeen G nodes and the ITH gates load VGREF with about 640 fF, which was
+       estimated to settle in 140 to 190 ns at ss_cold. The release-0.1 bias bench settles it within
+       1 % in 51 ns at tt and 31 ns at ss_cold.
+     - minor
+     - Keep VGREF's settling in view as loads are added.
+     - not run yet: VGREF's settling time printed by the wake bench.

@@ -13,6 +13,54 @@ Latch presets are written as plain numbers. With ``{vdd}`` in each of the array'
 ngspice spent over nine minutes expanding the deck before the transient started; with numbers it
 takes about 40 s.
 
+Step control of the search bench
+--------------------------------
+
+The search deck bounds the step at 0.5 ns and sets ngspice's truncation-error tolerance to
+trtol = 2. With the default trtol of 7 it read one flag wrong at tt (doc/notes/search-word14-miss.md
+lists every step control tried). The setting was chosen by a halving check: the same deck with trtol
+halved must read the same flags and give a search time within 20 ps. Each run below is
+``signoff sim signoff/wolmatchline.toml search --corner CORNER`` with only the deck's step control
+changed, three or four runs at a time on the 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - trtol
+     - Wrong flags
+     - t_search
+     - CPU time (user)
+     - Wall time
+   * - tt
+     - 2
+     - 0
+     - 4.264 ns
+     - 12 min 25 s
+     - 12 min 49 s
+   * - tt
+     - 1
+     - 0
+     - 4.263 ns
+     - 15 min 8 s
+     - 15 min 19 s
+   * - ss_cold
+     - 2
+     - 0
+     - 7.076 ns
+     - 14 min 0 s
+     - 14 min 37 s
+   * - ss_cold
+     - 1
+     - 0
+     - 7.059 ns
+     - 17 min 47 s
+     - 18 min 23 s
+
+Halving trtol moves the search time by 1 ps at tt and 17 ps at ss_cold, and no flag. The check is
+run once per release, outside CI. The wake, energy and power decks keep the default trtol; their
+halving check is not run yet.
+
 Search bench
 ------------
 

@@ -23,15 +23,16 @@ transistor level, writing and searching its pattern at typical.
 ## Results
 
 Figures are from the schematic. The sense_poles, bias_startup and bias_loop figures come from
-`signoff sim signoff/wolmatchline.toml BENCH --corner CORNER`, one corner at a time; the others from the
-CI run of this release (`bash .ci/run`, which runs `signoff run` at every corner). None comes from an
-extraction or from the model yet.
+`signoff sim signoff/wolmatchline.toml BENCH --corner CORNER`, one corner at a time. The search figures
+at tt and ss_cold come from the same command with the search deck's trtol = 2 step control; those at
+ff_hot, sf_cold and fs_hot, and the other rows, from the CI run of release 0.1 (`bash .ci/run`, which
+runs `signoff run` at every corner). None comes from an extraction or from the model yet.
 
 | Row | Limit | Figure | Corners | Met |
 |---|---|---|---|---|
-| function_tt: wrong flags, full pattern | 0 | 1 (MATCH14 in search 7) | tt | no |
-| function: wrong flags, full pattern | 0 | 1 (tt), 0 (ss_cold, ff_hot, sf_cold), 15 (fs_hot) | all five | no |
-| search_time: CLK edge to valid flags | 5.0 ns | 4.36 (tt), 7.15 (ss_cold), 3.44 (ff_hot), 6.77 (sf_cold), 3.47 (fs_hot) | all five | no |
+| function_tt: wrong flags, full pattern | 0 | 0 | tt | yes |
+| function: wrong flags, full pattern | 0 | 0 (tt, ss_cold, ff_hot, sf_cold), 15 (fs_hot) | all five | no |
+| search_time: CLK edge to valid flags | 5.0 ns | 4.26 (tt), 7.08 (ss_cold), 3.44 (ff_hot), 6.77 (sf_cold), 3.47 (fs_hot) | all five | no |
 | sense_poles: matched over one-bit-miss pole | 0.5 to 2 | 0.99 (tt), 1.08 (ss_cold), 0.97 (ff_hot), 0.69 (sf_cold), 1.19 (fs_hot) | all five | yes |
 | bias_startup: all-zero to 1 % | 200 ns | 24.4 (tt), 27.8 (ss_cold), 23.6 (ff_hot), 24.9 (sf_cold), 26.6 (fs_hot) ns | all five | yes |
 | bias_loop: peak loop gain | 0.9 | 0.60 (tt), 0.59 (ss_cold), 0.60 (ff_hot), 0.60 (sf_cold), 0.58 (fs_hot) | all five | yes |
@@ -54,6 +55,9 @@ Two commands set up and check the project on a fresh machine:
 |---|---|
 | `make sim` | the main job: netlists every schematic into `build/` and runs the whole-macro write-and-search bench at tt through `signoff sim`, printing its figures |
 | `bash .ci/run` | installs what the checks use and runs the test command, `make check`: the project's pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+
+`make duty40` runs the search pattern with a 40 % duty clock at ss_cold (`DUTY_CORNER` picks another
+corner). It is a record run outside CI, from a copy of the project under `build/duty40/`.
 
 ## Tools
 
