@@ -91,54 +91,57 @@ xfar_b wl_off bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl
 xfar_a wl_off bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle
 + sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8 sl9 slb9 sl10 slb10 sl11 slb11 sl12 slb12 sl13 slb13 sl14 slb14 sl15 slb15
 + ml2 vdd 0 tcam_row
-.ic v(xheavy.xcell0.a)=1.5 v(xheavy.xcell0.ab)=0 v(xheavy.xcell0.b)=0 v(xheavy.xcell0.bb)=1.5
-.ic v(xheavy.xcell1.a)=0 v(xheavy.xcell1.ab)=1.5 v(xheavy.xcell1.b)=1.5 v(xheavy.xcell1.bb)=0
-.ic v(xheavy.xcell2.a)=1.5 v(xheavy.xcell2.ab)=0 v(xheavy.xcell2.b)=0 v(xheavy.xcell2.bb)=1.5
-.ic v(xheavy.xcell3.a)=1.5 v(xheavy.xcell3.ab)=0 v(xheavy.xcell3.b)=0 v(xheavy.xcell3.bb)=1.5
-.ic v(xheavy.xcell4.a)=1.5 v(xheavy.xcell4.ab)=0 v(xheavy.xcell4.b)=0 v(xheavy.xcell4.bb)=1.5
-.ic v(xheavy.xcell5.a)=1.5 v(xheavy.xcell5.ab)=0 v(xheavy.xcell5.b)=0 v(xheavy.xcell5.bb)=1.5
-.ic v(xheavy.xcell6.a)=1.5 v(xheavy.xcell6.ab)=0 v(xheavy.xcell6.b)=0 v(xheavy.xcell6.bb)=1.5
-.ic v(xheavy.xcell7.a)=1.5 v(xheavy.xcell7.ab)=0 v(xheavy.xcell7.b)=0 v(xheavy.xcell7.bb)=1.5
-.ic v(xheavy.xcell8.a)=1.5 v(xheavy.xcell8.ab)=0 v(xheavy.xcell8.b)=0 v(xheavy.xcell8.bb)=1.5
-.ic v(xheavy.xcell9.a)=1.5 v(xheavy.xcell9.ab)=0 v(xheavy.xcell9.b)=0 v(xheavy.xcell9.bb)=1.5
-.ic v(xheavy.xcell10.a)=1.5 v(xheavy.xcell10.ab)=0 v(xheavy.xcell10.b)=0 v(xheavy.xcell10.bb)=1.5
-.ic v(xheavy.xcell11.a)=1.5 v(xheavy.xcell11.ab)=0 v(xheavy.xcell11.b)=0 v(xheavy.xcell11.bb)=1.5
-.ic v(xheavy.xcell12.a)=1.5 v(xheavy.xcell12.ab)=0 v(xheavy.xcell12.b)=0 v(xheavy.xcell12.bb)=1.5
-.ic v(xheavy.xcell13.a)=1.5 v(xheavy.xcell13.ab)=0 v(xheavy.xcell13.b)=0 v(xheavy.xcell13.bb)=1.5
-.ic v(xheavy.xcell14.a)=0 v(xheavy.xcell14.ab)=1.5 v(xheavy.xcell14.b)=1.5 v(xheavy.xcell14.bb)=0
-.ic v(xheavy.xcell15.a)=1.5 v(xheavy.xcell15.ab)=0 v(xheavy.xcell15.b)=0 v(xheavy.xcell15.bb)=1.5
-.ic v(xfar_b.xcell0.a)=1.5 v(xfar_b.xcell0.ab)=0 v(xfar_b.xcell0.b)=0 v(xfar_b.xcell0.bb)=1.5
-.ic v(xfar_b.xcell1.a)=0 v(xfar_b.xcell1.ab)=1.5 v(xfar_b.xcell1.b)=1.5 v(xfar_b.xcell1.bb)=0
-.ic v(xfar_b.xcell2.a)=1.5 v(xfar_b.xcell2.ab)=0 v(xfar_b.xcell2.b)=0 v(xfar_b.xcell2.bb)=1.5
-.ic v(xfar_b.xcell3.a)=1.5 v(xfar_b.xcell3.ab)=0 v(xfar_b.xcell3.b)=0 v(xfar_b.xcell3.bb)=1.5
-.ic v(xfar_b.xcell4.a)=1.5 v(xfar_b.xcell4.ab)=0 v(xfar_b.xcell4.b)=0 v(xfar_b.xcell4.bb)=1.5
-.ic v(xfar_b.xcell5.a)=1.5 v(xfar_b.xcell5.ab)=0 v(xfar_b.xcell5.b)=0 v(xfar_b.xcell5.bb)=1.5
-.ic v(xfar_b.xcell6.a)=1.5 v(xfar_b.xcell6.ab)=0 v(xfar_b.xcell6.b)=0 v(xfar_b.xcell6.bb)=1.5
-.ic v(xfar_b.xcell7.a)=1.5 v(xfar_b.xcell7.ab)=0 v(xfar_b.xcell7.b)=0 v(xfar_b.xcell7.bb)=1.5
-.ic v(xfar_b.xcell8.a)=1.5 v(xfar_b.xcell8.ab)=0 v(xfar_b.xcell8.b)=0 v(xfar_b.xcell8.bb)=1.5
-.ic v(xfar_b.xcell9.a)=1.5 v(xfar_b.xcell9.ab)=0 v(xfar_b.xcell9.b)=0 v(xfar_b.xcell9.bb)=1.5
-.ic v(xfar_b.xcell10.a)=1.5 v(xfar_b.xcell10.ab)=0 v(xfar_b.xcell10.b)=0 v(xfar_b.xcell10.bb)=1.5
-.ic v(xfar_b.xcell11.a)=1.5 v(xfar_b.xcell11.ab)=0 v(xfar_b.xcell11.b)=0 v(xfar_b.xcell11.bb)=1.5
-.ic v(xfar_b.xcell12.a)=1.5 v(xfar_b.xcell12.ab)=0 v(xfar_b.xcell12.b)=0 v(xfar_b.xcell12.bb)=1.5
-.ic v(xfar_b.xcell13.a)=1.5 v(xfar_b.xcell13.ab)=0 v(xfar_b.xcell13.b)=0 v(xfar_b.xcell13.bb)=1.5
-.ic v(xfar_b.xcell14.a)=0 v(xfar_b.xcell14.ab)=1.5 v(xfar_b.xcell14.b)=1.5 v(xfar_b.xcell14.bb)=0
-.ic v(xfar_b.xcell15.a)=0 v(xfar_b.xcell15.ab)=1.5 v(xfar_b.xcell15.b)=1.5 v(xfar_b.xcell15.bb)=0
-.ic v(xfar_a.xcell0.a)=1.5 v(xfar_a.xcell0.ab)=0 v(xfar_a.xcell0.b)=0 v(xfar_a.xcell0.bb)=1.5
-.ic v(xfar_a.xcell1.a)=0 v(xfar_a.xcell1.ab)=1.5 v(xfar_a.xcell1.b)=1.5 v(xfar_a.xcell1.bb)=0
-.ic v(xfar_a.xcell2.a)=1.5 v(xfar_a.xcell2.ab)=0 v(xfar_a.xcell2.b)=0 v(xfar_a.xcell2.bb)=1.5
-.ic v(xfar_a.xcell3.a)=1.5 v(xfar_a.xcell3.ab)=0 v(xfar_a.xcell3.b)=0 v(xfar_a.xcell3.bb)=1.5
-.ic v(xfar_a.xcell4.a)=1.5 v(xfar_a.xcell4.ab)=0 v(xfar_a.xcell4.b)=0 v(xfar_a.xcell4.bb)=1.5
-.ic v(xfar_a.xcell5.a)=1.5 v(xfar_a.xcell5.ab)=0 v(xfar_a.xcell5.b)=0 v(xfar_a.xcell5.bb)=1.5
-.ic v(xfar_a.xcell6.a)=1.5 v(xfar_a.xcell6.ab)=0 v(xfar_a.xcell6.b)=0 v(xfar_a.xcell6.bb)=1.5
-.ic v(xfar_a.xcell7.a)=1.5 v(xfar_a.xcell7.ab)=0 v(xfar_a.xcell7.b)=0 v(xfar_a.xcell7.bb)=1.5
-.ic v(xfar_a.xcell8.a)=1.5 v(xfar_a.xcell8.ab)=0 v(xfar_a.xcell8.b)=0 v(xfar_a.xcell8.bb)=1.5
-.ic v(xfar_a.xcell9.a)=1.5 v(xfar_a.xcell9.ab)=0 v(xfar_a.xcell9.b)=0 v(xfar_a.xcell9.bb)=1.5
-.ic v(xfar_a.xcell10.a)=1.5 v(xfar_a.xcell10.ab)=0 v(xfar_a.xcell10.b)=0 v(xfar_a.xcell10.bb)=1.5
-.ic v(xfar_a.xcell11.a)=1.5 v(xfar_a.xcell11.ab)=0 v(xfar_a.xcell11.b)=0 v(xfar_a.xcell11.bb)=1.5
-.ic v(xfar_a.xcell12.a)=1.5 v(xfar_a.xcell12.ab)=0 v(xfar_a.xcell12.b)=0 v(xfar_a.xcell12.bb)=1.5
-.ic v(xfar_a.xcell13.a)=1.5 v(xfar_a.xcell13.ab)=0 v(xfar_a.xcell13.b)=0 v(xfar_a.xcell13.bb)=1.5
-.ic v(xfar_a.xcell14.a)=1.5 v(xfar_a.xcell14.ab)=0 v(xfar_a.xcell14.b)=0 v(xfar_a.xcell14.bb)=1.5
-.ic v(xfar_a.xcell15.a)=1.5 v(xfar_a.xcell15.ab)=0 v(xfar_a.xcell15.b)=0 v(xfar_a.xcell15.bb)=1.5
+
+* one node of each latch is set and the other follows through its inverter, because every
+* .ic node costs a scan of the whole matrix in each operating-point iteration
+.ic v(xheavy.xcell0.a)=1.5 v(xheavy.xcell0.b)=0
+.ic v(xheavy.xcell1.a)=0 v(xheavy.xcell1.b)=1.5
+.ic v(xheavy.xcell2.a)=1.5 v(xheavy.xcell2.b)=0
+.ic v(xheavy.xcell3.a)=1.5 v(xheavy.xcell3.b)=0
+.ic v(xheavy.xcell4.a)=1.5 v(xheavy.xcell4.b)=0
+.ic v(xheavy.xcell5.a)=1.5 v(xheavy.xcell5.b)=0
+.ic v(xheavy.xcell6.a)=1.5 v(xheavy.xcell6.b)=0
+.ic v(xheavy.xcell7.a)=1.5 v(xheavy.xcell7.b)=0
+.ic v(xheavy.xcell8.a)=1.5 v(xheavy.xcell8.b)=0
+.ic v(xheavy.xcell9.a)=1.5 v(xheavy.xcell9.b)=0
+.ic v(xheavy.xcell10.a)=1.5 v(xheavy.xcell10.b)=0
+.ic v(xheavy.xcell11.a)=1.5 v(xheavy.xcell11.b)=0
+.ic v(xheavy.xcell12.a)=1.5 v(xheavy.xcell12.b)=0
+.ic v(xheavy.xcell13.a)=1.5 v(xheavy.xcell13.b)=0
+.ic v(xheavy.xcell14.a)=0 v(xheavy.xcell14.b)=1.5
+.ic v(xheavy.xcell15.a)=1.5 v(xheavy.xcell15.b)=0
+.ic v(xfar_b.xcell0.a)=1.5 v(xfar_b.xcell0.b)=0
+.ic v(xfar_b.xcell1.a)=0 v(xfar_b.xcell1.b)=1.5
+.ic v(xfar_b.xcell2.a)=1.5 v(xfar_b.xcell2.b)=0
+.ic v(xfar_b.xcell3.a)=1.5 v(xfar_b.xcell3.b)=0
+.ic v(xfar_b.xcell4.a)=1.5 v(xfar_b.xcell4.b)=0
+.ic v(xfar_b.xcell5.a)=1.5 v(xfar_b.xcell5.b)=0
+.ic v(xfar_b.xcell6.a)=1.5 v(xfar_b.xcell6.b)=0
+.ic v(xfar_b.xcell7.a)=1.5 v(xfar_b.xcell7.b)=0
+.ic v(xfar_b.xcell8.a)=1.5 v(xfar_b.xcell8.b)=0
+.ic v(xfar_b.xcell9.a)=1.5 v(xfar_b.xcell9.b)=0
+.ic v(xfar_b.xcell10.a)=1.5 v(xfar_b.xcell10.b)=0
+.ic v(xfar_b.xcell11.a)=1.5 v(xfar_b.xcell11.b)=0
+.ic v(xfar_b.xcell12.a)=1.5 v(xfar_b.xcell12.b)=0
+.ic v(xfar_b.xcell13.a)=1.5 v(xfar_b.xcell13.b)=0
+.ic v(xfar_b.xcell14.a)=0 v(xfar_b.xcell14.b)=1.5
+.ic v(xfar_b.xcell15.a)=0 v(xfar_b.xcell15.b)=1.5
+.ic v(xfar_a.xcell0.a)=1.5 v(xfar_a.xcell0.b)=0
+.ic v(xfar_a.xcell1.a)=0 v(xfar_a.xcell1.b)=1.5
+.ic v(xfar_a.xcell2.a)=1.5 v(xfar_a.xcell2.b)=0
+.ic v(xfar_a.xcell3.a)=1.5 v(xfar_a.xcell3.b)=0
+.ic v(xfar_a.xcell4.a)=1.5 v(xfar_a.xcell4.b)=0
+.ic v(xfar_a.xcell5.a)=1.5 v(xfar_a.xcell5.b)=0
+.ic v(xfar_a.xcell6.a)=1.5 v(xfar_a.xcell6.b)=0
+.ic v(xfar_a.xcell7.a)=1.5 v(xfar_a.xcell7.b)=0
+.ic v(xfar_a.xcell8.a)=1.5 v(xfar_a.xcell8.b)=0
+.ic v(xfar_a.xcell9.a)=1.5 v(xfar_a.xcell9.b)=0
+.ic v(xfar_a.xcell10.a)=1.5 v(xfar_a.xcell10.b)=0
+.ic v(xfar_a.xcell11.a)=1.5 v(xfar_a.xcell11.b)=0
+.ic v(xfar_a.xcell12.a)=1.5 v(xfar_a.xcell12.b)=0
+.ic v(xfar_a.xcell13.a)=1.5 v(xfar_a.xcell13.b)=0
+.ic v(xfar_a.xcell14.a)=1.5 v(xfar_a.xcell14.b)=0
+.ic v(xfar_a.xcell15.a)=1.5 v(xfar_a.xcell15.b)=0
 
 * the other amplifiers see a line of about average load, an estimate
 cspare3 ml3 0 40f
@@ -164,6 +167,21 @@ xflag2 sout2 strb match2 vdd 0 output_latch
 cflag0 match0 0 12f
 cflag1 match1 0 12f
 cflag2 match2 0 12f
+
+* pulse generator and output latches
+* no input decides them before the clock, so they start with the search off and the flags
+* high; left free, each sample's operating point put them wherever its newton path ended
+.ic v(xpulse.s)=0 v(xpulse.vq)=0 v(xflag0.s)=0 v(xflag1.s)=0 v(xflag2.s)=0
+
+* operating-point hints
+* without them direct newton often fails at ss_cold and gmin stepping then takes up to a
+* minute; the search enable and the dummy line sit at 0 until the clock, and some 1.5 V
+* samples need about 130 iterations
+.option itl1=150
+.nodeset v(slen)=0 v(dsl)=0 v(dsl_far)=0
+.nodeset v(xdummy.sl_1)=0 v(xdummy.sl_2)=0 v(xdummy.sl_3)=0 v(xdummy.sl_4)=0 v(xdummy.sl_5)=0
+.nodeset v(xdummy.sl_6)=0 v(xdummy.sl_7)=0 v(xdummy.sl_8)=0 v(xdummy.sl_9)=0 v(xdummy.sl_10)=0
+.nodeset v(xdummy.sl_11)=0 v(xdummy.sl_12)=0 v(xdummy.sl_13)=0 v(xdummy.sl_14)=0 v(xdummy.sl_15)=0
 
 .control
 set num_threads=1
