@@ -61,45 +61,80 @@ Halving trtol moves the search time by 1 ps at tt and 17 ps at ss_cold, and no f
 run once per release, outside CI. The wake, energy and power decks keep the default trtol; their
 halving check is not run yet.
 
-Search bench
-------------
+Whole-macro benches in CI
+-------------------------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Wall time
-     - Peak memory
-     - Run
-   * - tt
-     - 6 min 17 s
-     - 6.1 GB
-     - ``signoff sim signoff/wolmatchline.toml search --corner tt``, alone on the 8-core machine
-   * - tt, ss_cold, ff_hot, sf_cold, fs_hot
-     - 6 min 8 s, 5 min 46 s, 6 min 25 s, 8 min 30 s, 6 min 14 s
-     - about 6 GB each
-     - the CI run below, three runs at a time
-
-The search run stays under the 10-minute aim at every corner. A sense_mc sample took about 20 s.
-
-Other benches at tt
--------------------
+Wall time of each run in the CI run of this release, three signoff jobs at a time on the 8-core
+machine. Each run holds about 6 GB. The release-0.1 search deck (default trtol) took 5 min 46 s to
+8 min 30 s a run in the same setting.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - search (trtol 2)
+     - 14 min 17 s
+     - 14 min 47 s
+     - 14 min 38 s
+     - 15 min 31 s
+     - 14 min 29 s
+   * - wake
+     - 10 min 4 s
+     - 9 min 7 s
+     - 10 min 20 s
+     - 13 min 40 s
+     - 9 min 57 s
+   * - energy
+     - 3 min 30 s
+     - -
+     - -
+     - -
+     - -
+   * - power
+     - 7 min 26 s
+     - -
+     - -
+     - -
+     - -
+
+The search run misses the 10-minute aim at every corner. With only two sense_mc samples running
+beside it, a tt run of the same deck took 16 min 6 s (14 min 47 s of CPU), so a run's time varies with
+the machine by about as much as with the number of runs beside it.
+
+sense_mc
+--------
+
+A sample holds about 1.7 GB. In the CI run of this release the samples took 23.5 s on average at
+-40 C (46 s at most), 21.8 s at 125 C (25 s at most) and 27.9 s at 1.5 V (70 s at most, where the
+operating point still falls back to gmin stepping). Of that, 8 to 11 s is parsing and expanding the
+kit's models. Before the latch presets and operating-point hints (doc/notes/sense_mc-operating-point.md)
+an ss_cold sample took 50 to 90 s whenever the operating point fell back to gmin stepping, which it did
+in four of five samples at -40 C. The 12 s aim is missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt
      - Wall time
    * - bias
      - 16 s
    * - sense_iv
      - 14 s
-   * - sense_mc, one sample
-     - 21 s (the 10 s aim is missed)
+   * - sense_mc, one nominal sample
+     - 22 s
 
 Continuous integration
 ----------------------
 
 The CI run of this release (``bash .ci/run`` in a clean clone with an empty HOME, 8 cores, three
-signoff jobs at a time) took 66 minutes of wall time and 186 minutes of CPU time. The 30-minute aim is
-missed. sense_mc's 300 samples (two temperatures and the 1.5 V stretch row) take about half of it.
+signoff jobs at a time) took 92 minutes of wall time and 263 minutes of CPU time (15,107 s user and
+682 s system) and ended SIGNOFF OPEN. It misses the budget of 180 CPU-minutes, and the 30-minute aim.
+The five search runs take about 73 CPU-minutes, the five wake runs 53, energy and power 11, and the
+300 sense_mc samples about 120. On a 2-core machine with the same per-run times the wall time would
+pass the 120-minute landing limit, so the wake bench's length and sense_mc's model expansion are the
+next places to cut. The release-0.1 CI run took 66 minutes of wall time and 186 CPU-minutes.

@@ -22,25 +22,29 @@ transistor level, writing and searching its pattern at typical.
 
 ## Results
 
-Figures are from the schematic. The sense_poles, bias_startup and bias_loop figures come from
-`signoff sim signoff/wolmatchline.toml BENCH --corner CORNER`, one corner at a time. The search figures
-at tt and ss_cold come from the same command with the search deck's trtol = 2 step control; those at
-ff_hot, sf_cold and fs_hot, and the other rows, from the CI run of release 0.1 (`bash .ci/run`, which
-runs `signoff run` at every corner). None comes from an extraction or from the model yet.
+Every figure is from the schematic, in the CI run of this release (`bash .ci/run` on a clean clone,
+which runs `signoff run` at every corner), unless the row says otherwise. None comes from an extraction
+or from the model yet. A dash marks a corner at which the row is not taken.
 
-| Row | Limit | Figure | Corners | Met |
-|---|---|---|---|---|
-| function_tt: wrong flags, full pattern | 0 | 0 | tt | yes |
-| function: wrong flags, full pattern | 0 | 0 (tt, ss_cold, ff_hot, sf_cold), 15 (fs_hot) | all five | no |
-| search_time: CLK edge to valid flags | 5.0 ns | 4.26 (tt), 7.08 (ss_cold), 3.44 (ff_hot), 6.77 (sf_cold), 3.47 (fs_hot) | all five | no |
-| sense_poles: matched over one-bit-miss pole | 0.5 to 2 | 0.99 (tt), 1.08 (ss_cold), 0.97 (ff_hot), 0.69 (sf_cold), 1.19 (fs_hot) | all five | yes |
-| bias_startup: all-zero to 1 % | 200 ns | 24.4 (tt), 27.8 (ss_cold), 23.6 (ff_hot), 24.9 (sf_cold), 26.6 (fs_hot) ns | all five | yes |
-| bias_loop: peak loop gain | 0.9 | 0.60 (tt), 0.59 (ss_cold), 0.60 (ff_hot), 0.60 (sf_cold), 0.58 (fs_hot) | all five | yes |
-| sense_errors, sense_separation: 100 mismatch runs at 1.62 V slow | 0 errors, mean above 6 sigma | not measured: the strobe falls outside the bench's 8 ns window | ss_cold at -40 C and 125 C | no |
-| sensing_energy: VDDA energy per bit per search, one match | 10 fJ | 16.8 fJ | tt | no |
-| search_power: all supplies, 100 MHz random searches | 1.0 mW | 0.98 mW | tt | yes |
-| wake_up: PD release to the first correct search | 200 ns | 37.3 (tt), 36.5 (ff_hot), 39.7 (sf_cold); none within 100 ns at ss_cold and fs_hot | all five | no |
-| pd_leakage (reported): supply current in PD, clock running | none | 185 uA (ff_hot); 56.6 uA at tt | ff_hot | stretch |
+| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Met |
+|---|---|---|---|---|---|---|---|
+| function_tt: wrong flags, full pattern | 0 | 0 | - | - | - | - | yes |
+| function: wrong flags, full pattern | 0 | 0 | 0 | 0 | 0 | 15 | no |
+| search_time: CLK edge to valid flags | 5.0 ns | 4.264 | 7.076 | 3.437 | 6.649 | 3.446 | no |
+| sense_poles: matched over one-bit-miss pole | 0.5 to 2 | 0.99 | 1.08 | 0.97 | 0.69 | 1.19 | yes |
+| bias_startup: all-zero to 1 %, ns | 200 | 24.4 | 27.8 | 23.6 | 24.9 | 26.6 | yes |
+| bias_loop: peak loop gain | 0.9 | 0.60 | 0.59 | 0.60 | 0.60 | 0.58 | yes |
+| sense_errors, sense_separation: 100 mismatch runs each at -40 C and 125 C | 0 errors, mean above 6 sigma | - | not measured | - | - | - | no |
+| sensing_energy: VDDA energy per bit per search, one match | 10 fJ | 16.8 fJ | - | - | - | - | no |
+| search_power: all supplies, 100 MHz random searches | 1.0 mW | 0.98 mW | - | - | - | - | yes |
+| wake_up: PD release to the first correct search, ns | 200 | 37.3 | none | 36.5 | 39.7 | none | no |
+| pd_leakage (stretch, reported): supply current in PD, clock running | none | 56.6 uA | 47.7 uA | 185 uA | - | - | reported |
+
+The mismatch rows are not measured because the strobe at ss_cold comes at or after the end of the
+bench's 8 ns window: 151 of the 200 samples have no strobe inside it. At ss_cold and fs_hot the wake bench sees no correct search
+within the 100 ns after the release. The search deck uses trtol = 2, chosen by a halving check that
+was run at tt and ss_cold outside CI (doc/runtime.rst). A search at 40 % duty cycle, run once with
+`make duty40` at ss_cold, read every flag right with a search time of 7.061 ns.
 
 The sense_iv bench also prints the sensor threshold referred to the line, 168 to 222 mV over the
 corners (191 mV at tt), and M1's saturation margin at that threshold, 352 mV at tt but only 2 mV at
