@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Fail on an xschem netlist that was cut short or calls a subcircuit it does not hold."""
 import re
 import sys
 from pathlib import Path

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Write netlist/tcam_array.sp: sixteen tcam_row instances and their estimated column and word-line wires."""
 import sys
 from pathlib import Path
 

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Turn a write-and-search pattern into ngspice input sources and the expected match flags."""
 import argparse
 import random
 import re

@@ -24,7 +24,6 @@ C {devices/lab_pin.sym} 480 170 0 0 {name=l5 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 520 140 0 1 {name=l6 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 520 200 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 520 170 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {minimum, loads only the slb gate} 630 160 0 0 0.2 0.2 {}
 T {sl gating} 940 -60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 40 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 40 0 0 {name=l9 sig_type=std_logic lab=SLEN}
@@ -37,68 +36,57 @@ C {devices/lab_pin.sym} 980 170 0 0 {name=l13 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 1020 140 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1020 200 0 1 {name=l15 sig_type=std_logic lab=SLN}
 C {devices/lab_pin.sym} 1020 170 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {stack of three, small input load} 1130 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l17 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1020 270 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1020 330 0 1 {name=l19 sig_type=std_logic lab=SLN}
 C {devices/lab_pin.sym} 1020 300 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {stack of three, small input load} 1130 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 430 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 430 0 0 {name=l21 sig_type=std_logic lab=SLEN}
 C {devices/lab_pin.sym} 1020 400 0 1 {name=l22 sig_type=std_logic lab=SLN}
 C {devices/lab_pin.sym} 1020 460 0 1 {name=l23 sig_type=std_logic lab=SLN_n1}
 C {devices/lab_pin.sym} 1020 430 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {stack of three, small input load} 1130 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 560 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 560 0 0 {name=l25 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 1020 530 0 1 {name=l26 sig_type=std_logic lab=SLN_n1}
 C {devices/lab_pin.sym} 1020 590 0 1 {name=l27 sig_type=std_logic lab=SLN_n2}
 C {devices/lab_pin.sym} 1020 560 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {stack of three, small input load} 1130 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 690 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 690 0 0 {name=l29 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1020 660 0 1 {name=l30 sig_type=std_logic lab=SLN_n2}
 C {devices/lab_pin.sym} 1020 720 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 690 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {stack of three, small input load} 1130 680 0 0 0.2 0.2 {}
 T {slb gating} 1440 -60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 40 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 40 0 0 {name=l33 sig_type=std_logic lab=SLEN}
 C {devices/lab_pin.sym} 1520 10 0 1 {name=l34 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1520 70 0 1 {name=l35 sig_type=std_logic lab=SLBN}
 C {devices/lab_pin.sym} 1520 40 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {stack of three, small input load} 1630 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 170 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 170 0 0 {name=l37 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 1520 140 0 1 {name=l38 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1520 200 0 1 {name=l39 sig_type=std_logic lab=SLBN}
 C {devices/lab_pin.sym} 1520 170 0 1 {name=l40 sig_type=std_logic lab=VDD}
-T {stack of three, small input load} 1630 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l41 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 1520 270 0 1 {name=l42 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1520 330 0 1 {name=l43 sig_type=std_logic lab=SLBN}
 C {devices/lab_pin.sym} 1520 300 0 1 {name=l44 sig_type=std_logic lab=VDD}
-T {stack of three, small input load} 1630 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 430 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 430 0 0 {name=l45 sig_type=std_logic lab=SLEN}
 C {devices/lab_pin.sym} 1520 400 0 1 {name=l46 sig_type=std_logic lab=SLBN}
 C {devices/lab_pin.sym} 1520 460 0 1 {name=l47 sig_type=std_logic lab=SLBN_n1}
 C {devices/lab_pin.sym} 1520 430 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {stack of three, small input load} 1630 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 560 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 560 0 0 {name=l49 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 1520 530 0 1 {name=l50 sig_type=std_logic lab=SLBN_n1}
 C {devices/lab_pin.sym} 1520 590 0 1 {name=l51 sig_type=std_logic lab=SLBN_n2}
 C {devices/lab_pin.sym} 1520 560 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {stack of three, small input load} 1630 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 690 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 690 0 0 {name=l53 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 1520 660 0 1 {name=l54 sig_type=std_logic lab=SLBN_n2}
 C {devices/lab_pin.sym} 1520 720 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 690 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {stack of three, small input load} 1630 680 0 0 0.2 0.2 {}
 T {sl driver} 1940 -60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 40 0 0 {name=M15 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 40 0 0 {name=l57 sig_type=std_logic lab=SLN}
@@ -111,7 +99,6 @@ C {devices/lab_pin.sym} 1980 170 0 0 {name=l61 sig_type=std_logic lab=SLN}
 C {devices/lab_pin.sym} 2020 140 0 1 {name=l62 sig_type=std_logic lab=SL1}
 C {devices/lab_pin.sym} 2020 200 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2020 170 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {taper 1, p favoured for the rise} 2130 160 0 0 0.2 0.2 {}
 T {SL2 = not SL1} 2440 -60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 40 0 0 {name=M17 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2480 40 0 0 {name=l65 sig_type=std_logic lab=SL1}
@@ -124,56 +111,48 @@ C {devices/lab_pin.sym} 2480 170 0 0 {name=l69 sig_type=std_logic lab=SL1}
 C {devices/lab_pin.sym} 2520 140 0 1 {name=l70 sig_type=std_logic lab=SL2}
 C {devices/lab_pin.sym} 2520 200 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2520 170 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {taper 2, n favoured for the rise} 2630 160 0 0 0.2 0.2 {}
 T {SL = not SL2} 2940 -60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 40 0 0 {name=M19 L=0.15 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2980 40 0 0 {name=l73 sig_type=std_logic lab=SL2}
 C {devices/lab_pin.sym} 3020 10 0 1 {name=l74 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3020 70 0 1 {name=l75 sig_type=std_logic lab=SL}
 C {devices/lab_pin.sym} 3020 40 0 1 {name=l76 sig_type=std_logic lab=VDD}
-T {30 ff line to 90% in about 0.15 ns} 3130 30 0 0 0.2 0.2 {}
+T {30 fF line to 90% in about 0.15 ns} 3130 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 170 0 0 {name=M20 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2980 170 0 0 {name=l77 sig_type=std_logic lab=SL2}
 C {devices/lab_pin.sym} 3020 140 0 1 {name=l78 sig_type=std_logic lab=SL}
 C {devices/lab_pin.sym} 3020 200 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3020 170 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {30 ff line to 90% in about 0.15 ns} 3130 160 0 0 0.2 0.2 {}
 T {slb driver} 3440 -60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 40 0 0 {name=M21 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3480 40 0 0 {name=l81 sig_type=std_logic lab=SLBN}
 C {devices/lab_pin.sym} 3520 10 0 1 {name=l82 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3520 70 0 1 {name=l83 sig_type=std_logic lab=SLB1}
 C {devices/lab_pin.sym} 3520 40 0 1 {name=l84 sig_type=std_logic lab=VDD}
-T {taper 1, p favoured for the rise} 3630 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 170 0 0 {name=M22 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3480 170 0 0 {name=l85 sig_type=std_logic lab=SLBN}
 C {devices/lab_pin.sym} 3520 140 0 1 {name=l86 sig_type=std_logic lab=SLB1}
 C {devices/lab_pin.sym} 3520 200 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3520 170 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {taper 1, p favoured for the rise} 3630 160 0 0 0.2 0.2 {}
 T {SLB2 = not SLB1} 3940 -60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 40 0 0 {name=M23 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3980 40 0 0 {name=l89 sig_type=std_logic lab=SLB1}
 C {devices/lab_pin.sym} 4020 10 0 1 {name=l90 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 4020 70 0 1 {name=l91 sig_type=std_logic lab=SLB2}
 C {devices/lab_pin.sym} 4020 40 0 1 {name=l92 sig_type=std_logic lab=VDD}
-T {taper 2, n favoured for the rise} 4130 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 170 0 0 {name=M24 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3980 170 0 0 {name=l93 sig_type=std_logic lab=SLB1}
 C {devices/lab_pin.sym} 4020 140 0 1 {name=l94 sig_type=std_logic lab=SLB2}
 C {devices/lab_pin.sym} 4020 200 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 4020 170 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {taper 2, n favoured for the rise} 4130 160 0 0 0.2 0.2 {}
 T {SLB = not SLB2} 4440 -60 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4500 40 0 0 {name=M25 L=0.15 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4480 40 0 0 {name=l97 sig_type=std_logic lab=SLB2}
 C {devices/lab_pin.sym} 4520 10 0 1 {name=l98 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 4520 70 0 1 {name=l99 sig_type=std_logic lab=SLB}
 C {devices/lab_pin.sym} 4520 40 0 1 {name=l100 sig_type=std_logic lab=VDD}
-T {30 ff line to 90% in about 0.15 ns} 4630 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4500 170 0 0 {name=M26 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4480 170 0 0 {name=l101 sig_type=std_logic lab=SLB2}
 C {devices/lab_pin.sym} 4520 140 0 1 {name=l102 sig_type=std_logic lab=SLB}
 C {devices/lab_pin.sym} 4520 200 0 1 {name=l103 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 4520 170 0 1 {name=l104 sig_type=std_logic lab=VSS}
-T {30 ff line to 90% in about 0.15 ns} 4630 160 0 0 0.2 0.2 {}

@@ -34,13 +34,11 @@ C {devices/lab_pin.sym} 420 -530 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 -470 0 1 {name=l17 sig_type=std_logic lab=AB}
 C {devices/lab_pin.sym} 380 -500 0 0 {name=l18 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 420 -500 0 1 {name=l19 sig_type=std_logic lab=VDD}
-T {weak long pull-up, lets fs write} 490 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=M4 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l22 sig_type=std_logic lab=AB}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l24 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l25 sig_type=std_logic lab=VSS}
-T {pull-down, 2x access} 490 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=M5 L=0.15 W=0.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l28 sig_type=std_logic lab=BLA}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l29 sig_type=std_logic lab=A}
@@ -52,43 +50,36 @@ C {devices/lab_pin.sym} 420 -180 0 1 {name=l34 sig_type=std_logic lab=BLAB}
 C {devices/lab_pin.sym} 420 -120 0 1 {name=l35 sig_type=std_logic lab=AB}
 C {devices/lab_pin.sym} 380 -150 0 0 {name=l36 sig_type=std_logic lab=WL}
 C {devices/lab_pin.sym} 420 -150 0 1 {name=l37 sig_type=std_logic lab=VSS}
-T {access, beats pull-up at fs} 490 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -500 0 0 {name=M7 L=0.3 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -530 0 1 {name=l40 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1620 -470 0 1 {name=l41 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 1580 -500 0 0 {name=l42 sig_type=std_logic lab=BB}
 C {devices/lab_pin.sym} 1620 -500 0 1 {name=l43 sig_type=std_logic lab=VDD}
-T {weak long pull-up, lets fs write} 1690 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -400 0 0 {name=M8 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -430 0 1 {name=l46 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 1620 -370 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 -400 0 0 {name=l48 sig_type=std_logic lab=BB}
 C {devices/lab_pin.sym} 1620 -400 0 1 {name=l49 sig_type=std_logic lab=VSS}
-T {pull-down, 2x access} 1690 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -500 0 0 {name=M9 L=0.3 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -530 0 1 {name=l52 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2020 -470 0 1 {name=l53 sig_type=std_logic lab=BB}
 C {devices/lab_pin.sym} 1980 -500 0 0 {name=l54 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 2020 -500 0 1 {name=l55 sig_type=std_logic lab=VDD}
-T {weak long pull-up, lets fs write} 2090 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -400 0 0 {name=M10 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -430 0 1 {name=l58 sig_type=std_logic lab=BB}
 C {devices/lab_pin.sym} 2020 -370 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1980 -400 0 0 {name=l60 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 2020 -400 0 1 {name=l61 sig_type=std_logic lab=VSS}
-T {pull-down, 2x access} 2090 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -150 0 0 {name=M11 L=0.15 W=0.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -180 0 1 {name=l64 sig_type=std_logic lab=BLB}
 C {devices/lab_pin.sym} 1620 -120 0 1 {name=l65 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 1580 -150 0 0 {name=l66 sig_type=std_logic lab=WL}
 C {devices/lab_pin.sym} 1620 -150 0 1 {name=l67 sig_type=std_logic lab=VSS}
-T {access, beats pull-up at fs} 1690 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -150 0 0 {name=M12 L=0.15 W=0.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -180 0 1 {name=l70 sig_type=std_logic lab=BLBB}
 C {devices/lab_pin.sym} 2020 -120 0 1 {name=l71 sig_type=std_logic lab=BB}
 C {devices/lab_pin.sym} 1980 -150 0 0 {name=l72 sig_type=std_logic lab=WL}
 C {devices/lab_pin.sym} 2020 -150 0 1 {name=l73 sig_type=std_logic lab=VSS}
-T {access, beats pull-up at fs} 2090 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M13 L=0.32 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l76 sig_type=std_logic lab=ML}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l77 sig_type=std_logic lab=stack_a}
@@ -106,10 +97,8 @@ C {devices/lab_pin.sym} 420 570 0 1 {name=l88 sig_type=std_logic lab=ML}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l89 sig_type=std_logic lab=stack_b}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l90 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l91 sig_type=std_logic lab=VSS}
-T {data side on ml, l sets one stack near 8.8 kohm at tt} 490 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=M16 L=0.32 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 670 0 1 {name=l94 sig_type=std_logic lab=stack_b}
 C {devices/lab_pin.sym} 420 730 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 700 0 0 {name=l96 sig_type=std_logic lab=SLB}
 C {devices/lab_pin.sym} 420 700 0 1 {name=l97 sig_type=std_logic lab=VSS}
-T {l sets one stack near 8.8 kohm at tt} 490 690 0 0 0.2 0.2 {}

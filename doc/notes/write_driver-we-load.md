@@ -4,4 +4,4 @@ In the first write testbench at tt, the write-enable register reached its clock-
 
 The cause was the write driver's write-enable input, which drove the four output gates directly. Across 16 drivers this loaded the register with about 320 fF instead of the one gate input it is sized for.
 
-The write driver now buffers WE through two inverters, and its WE input is a single 0.42/0.84 um inverter. The finding came from the scratch write bench (`write_tt.sp`, registers, decoder, write drivers and two array rows). After the fix the write-enable clock-to-Q is 0.22 ns at tt and 0.32 ns at ss_cold, against a delayed clock of 0.44 ns and 0.63 ns, and no unaddressed word line rises above 0.05 V at any corner.
+The write driver now buffers WE through two inverters, and its WE input is a single 0.42/0.84 um inverter. The finding came from a scratch write testbench that was not kept (registers, decoder, write drivers and two array rows). After the fix the write-enable clock-to-Q is 0.22 ns at tt and 0.32 ns at ss_cold, against a delayed clock of 0.44 ns and 0.63 ns, and no unaddressed word line rises above 0.05 V at any corner.
