@@ -1,5 +1,5 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := tcam_cell row_decoder write_driver input_register sl_driver pulse_gen sense_amp output_latch bias
+CELLS := tcam_store tcam_compare row_decoder write_driver input_register sl_driver pulse_gen sense_amp output_latch bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3

@@ -3,6 +3,7 @@
 * KLU solves the 10,000-node macro several times faster than the default sparse solver
 .option klu
 
+.include $ROOT/netlist/tcam_cell.sp
 .include $ROOT/netlist/tcam_row.sp
 .include $ROOT/netlist/tcam_array.sp
 .include $ROOT/netlist/dummy_column.sp

@@ -1,6 +1,7 @@
 sense amplifier and match-line conductances
 * the amplifier's line and three rows are forced by one slow ramp, each through its own source
 
+.include $ROOT/netlist/tcam_cell.sp
 .include $ROOT/netlist/tcam_row.sp
 
 vdd vdd 0 {vdd}

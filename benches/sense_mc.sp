@@ -2,6 +2,7 @@ sense column under mismatch: one heavy match against the weakest single-bit miss
 * key 0100000000000010 (bit 15 first); rows: heavy match, and misses in the far columns 15 (B stack) and 14 (A stack).
 * A miss in a near column conducts through less match-line wire, so it decays faster and is left out.
 
+.include $ROOT/netlist/tcam_cell.sp
 .include $ROOT/netlist/tcam_row.sp
 .include $ROOT/netlist/dummy_column.sp
 .include $ROOT/netlist/sa_array.sp

@@ -25,7 +25,12 @@ xcell13 WL BLA13 BLAB13 BLB13 BLBB13 SL13 SLB13 ml13 VDD VSS tcam_cell
 xcell14 WL BLA14 BLAB14 BLB14 BLBB14 SL14 SLB14 ml14 VDD VSS tcam_cell
 xcell15 WL BLA15 BLAB15 BLB15 BLBB15 SL15 SLB15 ml15 VDD VSS tcam_cell
 
+* match line
+xwire ML ml1 ml2 ml3 ml4 ml5 ml6 ml7 ml8 ml9 ml10 ml11 ml12 ml13 ml14 ml15 VSS ml_wire
+.ends tcam_row
+
 * match-line wire, an estimate: 80 um of metal 1 at 0.12 fF/um, 5 um and 4.5 ohm per cell
+.subckt ml_wire ML ml1 ml2 ml3 ml4 ml5 ml6 ml7 ml8 ml9 ml10 ml11 ml12 ml13 ml14 ml15 VSS
 cml0 ML VSS 0.6f
 rml1 ML ml1 4.5
 cml1 ml1 VSS 0.6f
@@ -57,4 +62,4 @@ rml14 ml13 ml14 4.5
 cml14 ml14 VSS 0.6f
 rml15 ml14 ml15 4.5
 cml15 ml15 VSS 0.6f
-.ends tcam_row
+.ends ml_wire

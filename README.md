@@ -81,8 +81,8 @@ what fails is listed in `signoff/pending` with its reason.
 
 | Folder | Content |
 |---|---|
-| `xschem/` | leaf schematics: tcam_cell, row_decoder, write_driver, input_register, sl_driver, pulse_gen, sense_amp, output_latch, bias |
-| `netlist/` | hand-written levels: tcam_row, tcam_array (written by `tools/make_array.py`), dummy_column, sa_array, wolmatchline |
+| `xschem/` | leaf schematics: tcam_store, tcam_compare, row_decoder, write_driver, input_register, sl_driver, pulse_gen, sense_amp, output_latch, bias |
+| `netlist/` | hand-written levels: tcam_cell, tcam_row, tcam_array (written by `tools/make_array.py`), dummy_column, sa_array, wolmatchline |
 | `benches/` | one ngspice deck a bench, and the shared macro fixture |
 | `signoff/` | the configuration, the locked limits copy and the pending list |
 | `tests/` | pytest of the project's Python; `cases/` holds the patterns, `faults/` the planted faults |
