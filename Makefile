@@ -6,7 +6,7 @@ PYTHON ?= python3
 # a whole-macro run holds about 6 GB, so three at a time fit the 24 GB machines
 SIGNOFF_JOBS ?= 3
 
-.PHONY: all netlists stimulus sim check test duty40 clean
+.PHONY: all netlists stimulus sim check test duty40 crossings clean
 
 all: netlists
 
@@ -56,6 +56,14 @@ duty40: netlists
 	cp -r build/netlist $(DUTY_ROOT)/build/
 	$(PYTHON) tools/make_stimulus.py --duty 0.4 tests/cases/search_pattern.txt $(DUTY_ROOT)/build/stim/search.sp
 	cd $(DUTY_ROOT) && signoff sim signoff/wolmatchline.toml search --corner $(DUTY_CORNER)
+
+# the corner crossings run outside CI, each block's shortest bench at the five corners of
+# signoff/crossings/crossings.toml; CROSSING_BENCHES can add the whole-macro search
+CROSSING_CORNERS := fs_cold_1v62,fs_hot_1v62,ff_hot_1v62,ss_cold_rc_low,ff_hot_rc_high
+CROSSING_BENCHES ?= bias sense_iv
+
+crossings: netlists
+	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(SIGNOFF_JOBS)
 
 clean:
 	rm -rf build
