@@ -62,6 +62,8 @@ Two commands set up and check the project on a fresh machine:
 
 `make duty40` runs the search pattern with a 40 % duty clock at ss_cold (`DUTY_CORNER` picks another
 corner). It is a record run outside CI, from a copy of the project under `build/duty40/`.
+`make crossings` runs the bias and sense_iv benches at the five corner crossings of
+`signoff/crossings/crossings.toml`, outside CI (doc/corner_crossings.rst).
 
 ## Tools
 
@@ -87,4 +89,4 @@ what fails is listed in `signoff/pending` with its reason.
 | `signoff/` | the configuration, the locked limits copy and the pending list |
 | `tests/` | pytest of the project's Python; `cases/` holds the patterns, `faults/` the planted faults |
 | `tools/` | stimulus generator, array netlist writer, netlist check |
-| `doc/` | design review, design notes, run times |
+| `doc/` | design review, design notes, corner crossings, run times |
