@@ -6,7 +6,7 @@ PYTHON ?= python3
 # a whole-macro run holds about 6 GB, so three at a time fit the 24 GB machines
 SIGNOFF_JOBS ?= 3
 
-.PHONY: all netlists stimulus sim check test duty40 crossings clean
+.PHONY: all netlists layout stimulus sim check test duty40 crossings clean
 
 all: netlists
 
@@ -31,13 +31,26 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	  --tcl 'set undo_type memory' -o build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
 	$(PYTHON) tools/check_netlist.py $@
 
-sim: netlists
+# magic leaves with status 0 after a Tcl error, so the drawing counts only once its GDS exists
+layout: build/layout/sa_array.gds build/netlist/sa_array.spice
+
+build/netlist/sa_array.spice: netlist/sa_array.sp tools/lvs_netlist.py
+	@mkdir -p build/netlist
+	$(PYTHON) tools/lvs_netlist.py $< $@
+
+build/layout/sa_array.gds: layout/sa_array.tcl build/netlist/sense_amp.spice build/netlist/bias.spice build/netlist/sa_array.spice
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sa_array.tcl \
+	  >build/layout/magic.log 2>&1 </dev/null; test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+sim: netlists layout
 	signoff sim signoff/wolmatchline.toml search --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlists test
+check: netlists layout test
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \

@@ -22,9 +22,9 @@ transistor level, writing and searching its pattern at typical.
 
 ## Results
 
-Every figure is from the schematic, in the CI run of this release (`bash .ci/run` on a clean clone,
-which runs `signoff run` at every corner), unless the row says otherwise. None comes from an extraction
-or from the model yet. A dash marks a corner at which the row is not taken.
+Every figure in the first table is from the schematic, in the CI run of release 0.1 (`bash .ci/run`
+on a clean clone, which runs `signoff run` at every corner), unless the row says otherwise. None comes
+from the model yet. A dash marks a corner at which the row is not taken.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Met |
 |---|---|---|---|---|---|---|---|
@@ -46,10 +46,31 @@ within the 100 ns after the release. The search deck uses trtol = 2, chosen by a
 was run at tt and ss_cold outside CI (doc/runtime.rst). A search at 40 % duty cycle, run once with
 `make duty40` at ss_cold, read every flag right with a search time of 7.061 ns.
 
+### Drawn sense column
+
+`layout/sa_array.tcl` draws the sixteen amplifiers and the bias on the kit's device generators, with
+the mirrors common-centroid between shorted dummies and a guard ring round every device. `signoff run
+signoff/sa_array.toml` passes DRC, LVS and extraction on it and catches its planted layout fault.
+Its own row runs the column alone, a heavy matched word against fifteen lines of 40 fF, from the end
+of the excitation to the heavy line's SOUT (heavy_trip, run of the commit that added the layout):
+
+| Column | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| schematic | 1.6 ns | 1.90 ns | 3.23 ns | 1.39 ns |
+| extracted | 1.6 ns | 8.58 ns | 14.75 ns | 6.77 ns |
+
+The first placement is one long row per amplifier and puts 10 to 32 fF of wire on its nodes, so the
+drawn column is four to five times slower than the schematic. Every other deck therefore still
+simulates the schematic with its estimated wire loads (doc/notes/sa_array-layout.md).
+
+| Column | One amplifier |
+|---|---|
+| ![sense column](doc/sa_array_layout.png) | ![sense amplifier](doc/sense_amp_layout.png) |
+
 The sense_iv bench also prints the sensor threshold referred to the line, 168 to 222 mV over the
 corners (191 mV at tt), and M1's saturation margin at that threshold, 352 mV at tt but only 2 mV at
 sf_cold. Every row that is not met is in `signoff/pending` with its reason, together with the parts of
-the specification not built yet (sequencer, model, drawn column, datasheet).
+the specification not built yet (sequencer, model, datasheet).
 
 ## Use
 
@@ -73,6 +94,8 @@ corner). It is a record run outside CI, from a copy of the project under `build/
 | xschem | netlists the leaf schematics with the kit's xschemrc |
 | SKY130 (sky130A under `$PDK_ROOT`) | device models, symbols, standard-cell loads |
 | signoff | the project's sign-off: runs every bench at every corner and holds each figure to the specification |
+| Magic | draws the sense column from `layout/sa_array.tcl` with the kit's device generators |
+| KLayout (Python module) | `tools/layout_png.py`, which writes the layout PNGs in `doc/` (not run in CI) |
 | Python 3 with numpy and pytest | stimulus generator, flag checker and their tests |
 | GNU make | the build |
 
@@ -86,7 +109,8 @@ what fails is listed in `signoff/pending` with its reason.
 | `xschem/` | leaf schematics: tcam_store, tcam_compare, row_decoder, write_driver, input_register, sl_driver, pulse_gen, sense_amp, output_latch, bias |
 | `netlist/` | hand-written levels: tcam_cell, tcam_row, tcam_array (written by `tools/make_array.py`), dummy_column, sa_array, wolmatchline |
 | `benches/` | one ngspice deck a bench, and the shared macro fixture |
-| `signoff/` | the configuration, the locked limits copy and the pending list |
+| `layout/` | the sense column's Magic script |
+| `signoff/` | the configurations (the macro and the drawn column), the locked limits copy and the pending list |
 | `tests/` | pytest of the project's Python; `cases/` holds the patterns, `faults/` the planted faults |
-| `tools/` | stimulus generator, array netlist writer, netlist check |
+| `tools/` | stimulus generator, array netlist writer, netlist check, drawn-column netlist writer, layout PNG writer |
 | `doc/` | design review, design notes, corner crossings, run times |
