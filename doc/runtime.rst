@@ -128,10 +128,22 @@ in four of five samples at -40 C. The 12 s aim is missed.
    * - sense_mc, one nominal sample
      - 22 s
 
+Drawn sense column
+------------------
+
+``signoff run signoff/sa_array.toml`` runs in about a minute and a half. In the clean-clone CI run
+of commit f0c3fe0 its checks took: DRC 15 s, LVS 7 s, extraction 6 s, the heavy_trip row at three
+corners 26 s and the layout fault 14 s. ``make layout`` draws the column in Magic in about 5 s.
+
 Continuous integration
 ----------------------
 
-The CI run of this release (``bash .ci/run`` in a clean clone with an empty HOME, 8 cores, three
+The clean-clone CI run of commit f0c3fe0, which adds the drawn column (``bash .ci/run`` with an empty
+HOME, 8 cores, three signoff jobs at a time), took 86 minutes of wall time and 252 minutes of CPU time
+(14,499 s user and 641 s system) and ended SIGNOFF OPEN on both configurations. It misses the
+180 CPU-minute budget by as much as release 0.1 did; the column's own checks add under two minutes.
+
+The CI run of release 0.1 (``bash .ci/run`` in a clean clone with an empty HOME, 8 cores, three
 signoff jobs at a time) took 92 minutes of wall time and 263 minutes of CPU time (15,107 s user and
 682 s system) and ended SIGNOFF OPEN. It misses the budget of 180 CPU-minutes, and the 30-minute aim.
 The five search runs take about 73 CPU-minutes, the five wake runs 53, energy and power 11, and the

@@ -22,8 +22,9 @@ transistor level, writing and searching its pattern at typical.
 
 ## Results
 
-Every figure in the first table is from the schematic, in the CI run of release 0.1 (`bash .ci/run`
-on a clean clone, which runs `signoff run` at every corner), unless the row says otherwise. None comes
+Every figure in the first table is from the schematic, in the clean-clone CI run of commit f0c3fe0
+(`bash .ci/run`, which runs `signoff run` at every corner), which printed the same figures as release
+0.1's, unless the row says otherwise. None comes
 from the model yet. A dash marks a corner at which the row is not taken.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Met |
