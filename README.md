@@ -53,7 +53,8 @@ was run at tt and ss_cold outside CI (doc/runtime.rst). A search at 40 % duty cy
 the mirrors common-centroid between shorted dummies and a guard ring round every device. `signoff run
 signoff/sa_array.toml` passes DRC, LVS and extraction on it and catches its planted layout fault.
 Its own row runs the column alone, a heavy matched word against fifteen lines of 40 fF, from the end
-of the excitation to the heavy line's SOUT (heavy_trip, run of the commit that added the layout):
+of the excitation to the heavy line's SOUT (heavy_trip; extracted from the clean-clone CI run of
+commit f0c3fe0, schematic from `signoff sim ... --schematic` on the same tree):
 
 | Column | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

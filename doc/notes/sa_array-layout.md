@@ -24,7 +24,7 @@ The column measures 269 by 359 um, an amplifier 65 by 20 um.
 
 heavy_trip runs the column alone: a heavy matched word on ML0, fifteen lines of 40 fF, and the
 controls from PWL sources with the pulse generator's tt timing. From the end of EXC to SOUT0 at half
-VDDA (`signoff run signoff/sa_array.toml` and `signoff sim ... --schematic`, commit of this note):
+VDDA (drawn: the clean-clone CI run of commit f0c3fe0; schematic: `signoff sim signoff/sa_array.toml heavy_trip --schematic` on the same tree):
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -47,6 +47,12 @@ The pin tracks inside each amplifier then ran side by side for up to 100 um of t
 coupled the same way, so the bias lines were given rows of their own. The first device order also
 spread G, LS and D1 across the row; the G reset, M1 and the follower now stand next to the
 capacitor.
+
+Two more faults came up while the script was made. The kit's search path holds an SRAM library
+with a cell named sense_amp, which Magic loaded in place of the new cell, so the drawn cells are named
+wml_sense_amp and wml_bias. Halving a mirror device below the generator's 0.42 um minimum width made
+the generator draw it at 0.42 um, and LVS found the release-0.1 mirror (0.42 and 0.84 um legs) twice
+as wide as the schematic; a device too narrow to halve now stands whole at the group's centre.
 
 ## Next step
 
