@@ -176,13 +176,14 @@ cflag2 match2 0 12f
 
 * operating-point hints
 * without them direct newton often fails at ss_cold and gmin stepping then takes up to a
-* minute; the search enable and the dummy line sit at 0 until the clock, and some 1.5 V
-* samples need about 130 iterations
+* minute; some 1.5 V samples need about 130 iterations. The search enable and the dummy line
+* sit at exactly 0 until the clock, so they are held there by .ic rather than hinted by
+* .nodeset, whose missing node ngspice only warns about
 .option itl1=150
-.nodeset v(slen)=0 v(dsl)=0 v(dsl_far)=0
-.nodeset v(xdummy.sl_1)=0 v(xdummy.sl_2)=0 v(xdummy.sl_3)=0 v(xdummy.sl_4)=0 v(xdummy.sl_5)=0
-.nodeset v(xdummy.sl_6)=0 v(xdummy.sl_7)=0 v(xdummy.sl_8)=0 v(xdummy.sl_9)=0 v(xdummy.sl_10)=0
-.nodeset v(xdummy.sl_11)=0 v(xdummy.sl_12)=0 v(xdummy.sl_13)=0 v(xdummy.sl_14)=0 v(xdummy.sl_15)=0
+.ic v(slen)=0 v(dsl)=0 v(dsl_far)=0
+.ic v(xdummy.sl_1)=0 v(xdummy.sl_2)=0 v(xdummy.sl_3)=0 v(xdummy.sl_4)=0 v(xdummy.sl_5)=0
+.ic v(xdummy.sl_6)=0 v(xdummy.sl_7)=0 v(xdummy.sl_8)=0 v(xdummy.sl_9)=0 v(xdummy.sl_10)=0
+.ic v(xdummy.sl_11)=0 v(xdummy.sl_12)=0 v(xdummy.sl_13)=0 v(xdummy.sl_14)=0 v(xdummy.sl_15)=0
 
 .control
 set num_threads=1
