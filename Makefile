@@ -20,6 +20,10 @@ build/stim/power.sp: tests/cases/power_pattern.txt tools/make_stimulus.py
 	@mkdir -p build/stim
 	$(PYTHON) tools/make_stimulus.py --random-searches 6 --seed 1 $< $@
 
+build/stim/wake.sp: tests/cases/wake_pattern.txt tools/make_stimulus.py
+	@mkdir -p build/stim
+	$(PYTHON) tools/make_stimulus.py --first-correct $< $@
+
 build/stim/%.sp: tests/cases/%_pattern.txt tools/make_stimulus.py
 	@mkdir -p build/stim
 	$(PYTHON) tools/make_stimulus.py $< $@

@@ -165,7 +165,8 @@ def crossings(time, value, level):
     return t0 + fraction * (t1 - t0), above[index + 1]
 
 
-def analyse(searches, waves):
+def analyse(searches, waves, partial=False):
+    """Results of the searches; with partial, those that start after the record ends are left out."""
     clock_time, clock = waves["clk"]
     vdd = float(clock.max())
     if vdd <= 0:
@@ -181,6 +182,8 @@ def analyse(searches, waves):
     edges = {name: crossings(*waves[name], half) for name in VECTORS[1:]}
     results = []
     for search in searches:
+        if search.time > end and partial and results:
+            break
         if search.time > end:
             raise CheckError(f"the record ends at {end * 1e9:.3f} ns, before search {search.number}")
         nearest = int(np.argmin(np.abs(rises - search.time)))
@@ -230,7 +233,8 @@ def wake_time(results, pd_fall):
     for result in results:
         if result.rise > pd_fall and result.wrong == 0 and result.valid_seen:
             return result.rise + result.t_search - pd_fall
-    raise CheckError("no search after the PD fall has every flag right")
+    last = results[-1].search.number
+    raise CheckError(f"no search after the PD fall has every flag right (the record holds searches up to {last})")
 
 
 def main(argv=None):
@@ -248,7 +252,8 @@ def main(argv=None):
 
     try:
         searches = read_expect(args.expect)
-        results = analyse(searches, read_waves(args.waves))
+        # the wake deck stops at the first search that reads right, so its record may end early
+        results = analyse(searches, read_waves(args.waves), partial=args.wake is not None)
         if args.wake is not None:
             if args.wake == "release":
                 pd_fall = last_release(args.expect)

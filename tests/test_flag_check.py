@@ -305,3 +305,32 @@ def test_wake_from_release_without_one_listed_fails(tmp_path):
     result = run(tmp_path / "search.expect", tmp_path / "waves.txt", "--wake", "release")
     assert result.returncode == 1
     assert "no PD fall" in result.stderr
+
+
+def test_wake_record_ending_at_the_first_correct_search(tmp_path):
+    flags = ["0000000000000001", "0000000000000011"] * 3
+    seen = ["0000000000000000", "0000000000000001"] + flags[2:]
+    stop = FIRST + 3 * PERIOD - 0.7e-9
+    time, waves, rises = record(seen, [1.2e-9, 1.4e-9, 1.6e-9] + [1.2e-9] * 3, [0.8e-9] * 6, [0.3e-9] * 6, stop=stop)
+    write_pairs(tmp_path / "waves.txt", time, waves)
+    write_expect(tmp_path / "search.expect", [FIRST + index * PERIOD for index in range(6)], flags)
+    result = run(tmp_path / "search.expect", tmp_path / "waves.txt", "--wake", "7")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["t_wake_ns"] == pytest.approx((rises[2] - 7e-9) * 1e9 + 1.6, abs=0.003)
+
+    # the same record is too short for a search run
+    result = run(tmp_path / "search.expect", tmp_path / "waves.txt")
+    assert result.returncode == 1 and "record ends" in result.stderr
+
+
+@pytest.mark.parametrize("stop", [FIRST + 2 * PERIOD - 0.7e-9, FIRST + 2 * PERIOD + 3e-9, FIRST - 2e-9])
+def test_wake_record_ending_before_a_correct_search_fails(tmp_path, stop):
+    flags = ["0000000000000001", "0000000000000011"] * 3
+    seen = ["0000000000000000", "0000000000000001"] + flags[2:]
+    time, waves, rises = record(seen, [1.2e-9] * 6, [0.8e-9] * 6, [0.3e-9] * 6, stop=stop)
+    write_pairs(tmp_path / "waves.txt", time, waves)
+    write_expect(tmp_path / "search.expect", [FIRST + index * PERIOD for index in range(6)], flags)
+    result = run(tmp_path / "search.expect", tmp_path / "waves.txt", "--wake", "7")
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith("flag_check: ")

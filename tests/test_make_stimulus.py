@@ -309,11 +309,11 @@ def test_search_pattern_coverage():
 
 def test_wake_pattern_write_under_power_down():
     pattern, seen = replay("wake_pattern.txt")
-    assert pattern.initial_pd == 1
     write = next(index for index, cycle in enumerate(pattern.cycles) if cycle.operation == "write")
     cycle = pattern.cycles[write]
     assert cycle.pd == 1 and cycle.pd_offset == pytest.approx(1e-9)
-    assert pattern.cycles[write - 1].pd == 0
+    before = pattern.cycles[write - 1].pd if write else pattern.initial_pd
+    assert make_stimulus.pd_at_rise(cycle, before) == 0
     release = next(index for index in range(write, len(pattern.cycles)) if pattern.cycles[index].pd == 0)
     assert release > write + 1
     after = pattern.cycles[release:]
@@ -324,3 +324,36 @@ def test_wake_pattern_write_under_power_down():
     for key, words in seen:
         assert not misses(words[cycle.row], key)
         assert misses(start, key)
+
+
+def test_first_correct_checks(tmp_path):
+    pattern = """\
+preset 0 0000000000000000
+pd 1
+write 1 1111111111111111
+idle
+pd 0
+search 0000000000000000
+search XXXXXXXXXXXXXXX1
+"""
+    result, output = run(pattern, tmp_path, "--first-correct")
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    instants = re.search(r"^compose check_instant values (.*)$", text, re.M).group(1).split()
+    flags = re.search(r"^compose check_flags values (.*)$", text, re.M).group(1).split()
+    # searches at 30 and 40 ns, each checked 0.7 ns before the next rise; PD blocks the write,
+    # so word 1 keeps its start, the complement of the write
+    assert [float(value) for value in instants] == [pytest.approx(39.3e-9), pytest.approx(49.3e-9)]
+    assert flags == ["1", "1"] + ["2"] * 14 + ["0", "0"] + ["2"] * 14
+    assert text.index("compose check_instant") > text.index("vclk ")
+
+    result, _ = run(pattern, tmp_path)
+    assert result.returncode == 0 and "compose" not in output.read_text()
+
+
+@pytest.mark.parametrize("pattern", ["preset 0 0000000000000000\nsearch 0000000000000000\n",
+                                     "pd 1\nidle\npd 0\nidle\n"])
+def test_first_correct_needs_a_release_and_a_search(tmp_path, pattern):
+    result, output = run(pattern, tmp_path, "--first-correct")
+    assert result.returncode == 1 and "--first-correct needs" in result.stderr
+    assert not output.exists()

@@ -12,6 +12,11 @@ EDGE = 100e-12
 DRIVE = "1k"
 LATCH_NODE = "xmacro.xarray.xrow{row}.xcell{column}.{node}"
 
+# The deck stops at the first time point after a check instant, at most one 0.5 ns step later,
+# so the instant lies this far ahead of the next CLK rise and the record ends before that rise.
+CHECK_LEAD = 0.7e-9
+UNKNOWN_FLAG = 2
+
 # latch levels (a, ab, b, bb) for each stored value
 LATCH_LEVELS = {
     "0": (1, 0, 0, 1),
@@ -307,7 +312,34 @@ def source_lines(name, points):
     return lines
 
 
-def build(pattern, period, duty, first, setup, latch_node=LATCH_NODE):
+def check_lines(pattern, results, rises, period):
+    """Control block listing each search after the last PD fall: its check instant and its flags."""
+    falls = []
+    previous = pattern.initial_pd
+    for cycle, rise in zip(pattern.cycles, rises):
+        if cycle.pd != previous and cycle.pd == 0:
+            falls.append(rise)
+        previous = cycle.pd
+    if not falls:
+        raise PatternError("--first-correct needs a PD release in the pattern")
+    instants, flags = [], []
+    for rise, (blocked, number, expected) in zip(rises, results):
+        if expected is None or rise < falls[-1]:
+            continue
+        instants.append(rise + period - CHECK_LEAD)
+        flags += [UNKNOWN_FLAG if char == "-" else int(char) for char in reversed(expected)]
+    if not instants:
+        raise PatternError("--first-correct needs a search after the last PD release")
+    return [
+        "* check instants and flags (match0 first, 2 where unknown) of the searches after the release",
+        ".control",
+        "compose check_instant values " + " ".join(format_time(time) for time in instants),
+        "compose check_flags values " + " ".join(str(flag) for flag in flags),
+        ".endc",
+    ]
+
+
+def build(pattern, period, duty, first, setup, latch_node=LATCH_NODE, first_correct=False):
     if period <= 0 or not 0 < duty < 1:
         raise PatternError("the period must be positive and the duty between 0 and 1")
     if not EDGE < setup < period - EDGE:
@@ -368,6 +400,9 @@ def build(pattern, period, duty, first, setup, latch_node=LATCH_NODE):
     for name, points in sources.items():
         lines += source_lines(name, points)
     lines.append("")
+    if first_correct:
+        lines += check_lines(pattern, results, rises, period)
+        lines.append("")
 
     # preset and initial latch states
     for row, word in enumerate(initial_words(pattern)):
@@ -408,6 +443,9 @@ def main(argv=None):
     parser.add_argument("--random-searches", type=int, default=0, metavar="N")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--latch-node", default=LATCH_NODE, help="latch node name template for .ic")
+    parser.add_argument("--first-correct", action="store_true",
+                        help="list the searches after the last PD release in a control block, so that the "
+                             "deck can stop at the first one that reads every flag right")
     args = parser.parse_args(argv)
 
     try:
@@ -423,7 +461,7 @@ def main(argv=None):
             raise PatternError(f"cannot read {args.pattern}: {error.strerror}") from None
         pattern = parse_pattern(text.splitlines(), str(args.pattern))
         add_random_searches(pattern, args.random_searches, args.seed)
-        stimulus, expect = build(pattern, period, args.duty, first, setup, args.latch_node)
+        stimulus, expect = build(pattern, period, args.duty, first, setup, args.latch_node, args.first_correct)
     except PatternError as error:
         print(f"make_stimulus: {error}", file=sys.stderr)
         return 1
