@@ -4,9 +4,12 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working cases by hand
 from the requirement and the plan. A second review of the plan added two cases (S1 and S2). Release
 0.1 was then reviewed from its netlists and from two search runs that saved the inner nodes, and the
-revised plan by a reviewer who worked cases by arithmetic (R16 to R24). The table keeps each finding,
-its severity, the fix, and the test or run that covers it. "Not run yet" marks a
-covering run that does not exist in this release; such a run is listed in signoff/pending.
+revised plan by a reviewer who worked cases by arithmetic (R16 to R24). The release-0.2 work and its
+revised plan were reviewed once more (R25 to R32). The table keeps each finding, its severity, the fix,
+and the test or run that covers it. "Not run yet" marks a covering run that does not exist in this
+release; such a run is listed in signoff/pending. The fixes of R25 to R32 are the plan's. The strobed
+sense column that carries them was built and measured in the release-0.2 work but is not on main
+(doc/notes/sense-column-strobed-attempt.md).
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +185,55 @@ covering run that does not exist in this release; such a run is listed in signof
      - minor
      - Keep VGREF's settling in view as loads are added.
      - not run yet: VGREF's settling time printed by the wake bench.
+   * - R25
+     - The threshold is a current comparison on the mirror node D1. Held to 5 % there, the copy
+       devices need 3 to 6 um2 each, and their gates put D1's pole near twice the line's tau.
+     - serious
+     - No matched device loads D1. The sixteen real sensors are strobed half-latches comparing LS
+       with a local reference, and only the replica amplifier's sensor runs continuously.
+     - not run on main: the strobed column was built and measured on a branch and is not merged
+       (``doc/notes/sense-column-strobed-attempt.md``); sense_mc's separation and errors.
+   * - R26
+     - The first gated amplifier swung its mirror supply, its LS hold and three enable nodes at full
+       rail in every search and cost about as much as the standing current it removed.
+     - serious
+     - One series device per branch at its low-swing end, driven by the column's SAEN and SAENB lines,
+       with no inverter inside an amplifier.
+     - search_power (met on main); the energy bench by group is not on main.
+   * - R27
+     - The first drawn column is a netlist-driven placer with one long row per amplifier; its inner
+       nodes carry 31.6 to 35.9 fF of wire and the heavy trip is four to five times the schematic's.
+     - serious
+     - The amplifier is drawn once by hand and placed by abutment (release 0.2, not built yet).
+     - heavy_trip in ``signoff/sa_array.toml`` (listed in signoff/pending).
+   * - R28
+     - An nfet pair on LS with a pfet mirror load has no saturated operating point at 1.62 V, -40 C.
+     - serious
+     - The pair discharges nodes precharged high, and pfets serve only as precharge and
+       cross-coupled loads; the replica's continuous sensor has pfet current-source loads.
+     - not run on main (the strobed column's note gives the pair's drain margin at five corners).
+   * - R29
+     - With the threshold on LS, the followers' and the pair's mismatch add up to about 16 % of the
+       threshold.
+     - serious
+     - The strobed sensors are held against the separation at STRB, not against a crossing time.
+     - sense_mc's separation and errors at both temperatures (listed in signoff/pending); the
+       30 mismatch samples of sense_iv were run on the strobed column only.
+   * - R30
+     - About 10 uA an amplifier cannot fund the loop, the follower and a continuous sensor.
+     - serious
+     - Only the replica's sensor is continuous.
+     - sensing_energy (listed in signoff/pending).
+   * - R31
+     - Each full-swing control line along the column costs 0.1 to 0.15 pJ a search with its gates
+       and wire.
+     - serious
+     - PRE is removed: the strobed sensors precharge while STRB is low. The column lines are MLRST,
+       EXCB, SAEN, SAENB and STRB.
+     - not run on main.
+   * - R32
+     - Sixteen sensors firing at once kick a shared reference line by 60 to 85 mV.
+     - serious
+     - Each amplifier makes its own reference REF with a local follower from the shared VTH line,
+       so the sensors' kick stays on local nodes.
+     - not run on main; on the strobed column the search deck printed a 28 mV move at tt.

@@ -1,0 +1,127 @@
+# Sense column with strobed sensors and a replica strobe (not merged)
+
+The release-0.2 sense column was rebuilt to the revised plan: sixteen sensors that decide at STRB,
+one replica word whose amplifier has the only continuous sensor and times STRB, SAEN and SAENB gating
+of every branch, the line thresholds VTH and VTHR from the bias, and a pulse generator with a PD
+clock gate. It works as a circuit but misses two rows that the release-0.1 circuit meets, function_tt
+and search_power, so it is not on main. Its schematics were on a branch that a stop does not keep.
+This note holds what is needed to rebuild it and the figures it gave. Every run below is
+`signoff sim signoff/wolmatchline.toml BENCH --corner ...` on the schematic of that branch, outside
+CI, and none of its run folders is kept.
+
+## Circuit
+
+### Amplifier (one per line, seventeen)
+
+The release-0.1 loop is kept (M1 0.5/1, M4 follower in its own well, C1 3.2 x 3.2 um MIM into G,
+M6 reset of G to VGREF, M8 feed, M2 diode and M3A/M3B mirror, M7 excitation, M9 line reset) and the
+current-threshold sensor M10 to M17 and PRE are removed, so no matched device loads D1.
+
+| Device | W/L, um | Connection | Reason |
+|---|---|---|---|
+| MH | 1/0.15 pfet | VDDA to M5's source, gate SAENB | follower head switch |
+| M5 | 1.3/0.5 pfet | on VBFOL | 2.6 times the bias follower current, for LS's pole at ss_cold |
+| M4 | 4/0.25 pfet | gate ML, source LS, own well | |
+| MHR, M5R, M4R | as MH, M5, M4 | gate of M4R on VTH, source REF | local reference follower, keeps the sensors' kick off the VTH line |
+| CR, M6R, M1R | as C1, M6, M1 | on REF | the same capacitive load as LS, so that the strobe kicks both equally |
+| MF | 1/0.15 nfet | M1's foot, gate SAEN | |
+| MFS | 0.42/0.15 nfet | M8 to D1, gate SAEN | |
+| M2, M3A, M3B | 2/0.25 pfet | mirror, k = 2 | lower overdrive for M1's margin at sf_cold |
+
+### Strobed sensor (sixteen)
+
+A StrongARM latch: pair MNL (LS) and MNR (REF) 2/0.5 nfet on a 3/0.15 tail switched by STRB,
+cross-coupled nfets 0.84/0.15 and pfets 0.42/0.15, precharge pfets 0.42/0.15 on STRB, an output
+inverter on the LS side (SOUT high means match) and a dummy inverter on the other side. A plain
+half-latch (pfets only as loads) kept drawing the tail current through the losing side, so at
+ss_cold both nodes fell and a line at half the threshold read as a match. The nfet cross pair cures
+that.
+
+### Replica sensor (one)
+
+nfet pair 6/0.3 on LS and REF (REF from VTHR), tail 0.5/1 on VGREF with a SAEN foot switch, pfet
+current-source loads 0.5/0.5 on VBFOL, extra follower current (0.5/0.5 on VBFOL behind SAENB
+switches) on both LS and REF because the replica's LS could not follow its line, two inverters and a
+NOR with SAENB that holds RSOUT low while the column is off.
+
+### Bias
+
+VBSN and its starved-chain leg are removed. Two pfet legs of the mirror (1/1 on NB2, each I_B/2)
+drive a res_high_po_0p35 string, 37 um from VTHR to VTH and 62 um from VTH to VSS, so that VTHR is
+1.6 times VTH, with 12 x 12 um and 6 x 6 um MIM units on VTH and VTHR.
+
+### Pulse generator and top level
+
+STRB is a NAND of RSOUT, ARM and the register clear through one VDDA inverter. CAP, the output
+latches' clock, is STRB delayed by five inverters. The clear taken before the CAP driver ends STRB,
+drops SAEN and raises MLRST. GCLK is CLK ANDed with PD latched while CLK is low, and clocks the input
+registers and the row decoder. A search whose RSOUT never comes is ended at the next clock rise. The
+replica word is sixteen tcam_cell instances with the word line at VDD, the bit lines tied to store 0,
+and SL and SLB at VSS. Block testbench times (scratch deck, real loads, RSOUT driven through 1 kOhm),
+in ns after the CLK rise:
+
+| Event | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| SAEN rises | 0.43 | 0.68 | 0.34 |
+| MLRST falls | 0.88 | 1.30 | 0.71 |
+| EXCB low | 1.00 to 1.21 | 1.47 to 1.88 | 0.81 to 0.92 |
+| STRB to CAP, ps | 314 | 475 | 243 |
+| CAP to STRB fall, ps | 200 | 260 | 175 |
+
+## Figures
+
+sense_iv (`--corner tt,ss_cold,ff_hot,sf_cold,fs_hot`):
+
+| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| pole_ratio | 1.19 | 1.27 | 0.61 | 1.01 | 1.24 |
+| threshold_mv (strobed, on ML) | 183.5 | 146.3 | 202.5 | 198.6 | 147.8 |
+| replica_threshold_mv | 320.9 | 272.5 | 343.6 | 364.3 | 267.5 |
+| sensor_delay_ns (replica) | 0.96 | 1.50 | 0.95 | 1.70 | 1.29 |
+| strobe_resolve_ns | 0.27 | 0.29 | 0.32 | 0.24 | 0.64 |
+| pair_margin_mv | 338 | 50 | 711 | -4 | 844 |
+| m1_margin_mv | 508 | 265 | 829 | 160 | 907 |
+
+Under mismatch (`sense_iv --corner ss_cold --samples 30`) the strobed threshold had a sigma of
+55.8 mV on a mean of 150 mV and the replica threshold a sigma/mean of 0.35, and ten bias samples
+gave VTH a sigma of 47 mV on 127 mV. The bias legs that copy I_B into the resistor string set most
+of that spread. VTH spans 143 to 198 mV over the corners, and sixteen sensors firing move it by 21
+to 47 mV in the bias testbench.
+
+Whole macro at tt:
+
+| Bench | Figure | Release 0.1 on main |
+|---|---|---|
+| search | 16 wrong flags, t_search 4.729 ns, RSOUT 4.13 ns and STRB 4.28 ns after the clock, VTH kick 28 mV | 0 wrong flags, 4.264 ns |
+| power | 1.052 mW (VDDA 249 uA, VDD 335 uA) | 0.982 mW |
+| energy | 17.57 fJ/bit: amplifiers 3.64, lines 4.14, strobed sensors 3.54, replica 1.88, bias 2.06, control lines 2.32 | 16.8 fJ/bit |
+
+sense_mc, a cut deck of four rows of compare stacks, the replica word, the real pulse generator and
+five amplifiers, ran a sample in 9.8 s on average (14.1 s at most). At ss_cold with 10 samples, 8
+of 10 read a flag wrong at -40 C and at 125 C, with separation sigma/mean 0.81 and 0.89. The drawn
+column (the netlist-driven script extended to the new cells) passed DRC, LVS and extraction at
+228,810 um2, and its replica trip from the end of EXC was 4.33, 5.69 and 2.89 ns on the schematic at
+tt, ss_cold and ff_hot.
+
+## Why the search fails at tt
+
+Inner nodes saved in the search run show every heavy matched line read as a miss, while the light
+words 14 and 15 match. In the fully masked search, at STRB (3.18 ns after the clock) line 0 stands at
+0.425 V against VTH at 0.20 V, yet LS0 - REF0 is -2 mV. Both followers are off between searches and
+are enabled only 0.45 ns before MLRST falls. Their outputs are pulled up only by M5's current, into
+C1 (held at G by M6 until MLRST falls) or its twin CR, so LS and REF are still rising 2 ns later
+(REF from 0.82 to 1.00 V while VTH is constant). The comparison is then between two settling nodes
+and not between the line and VTH. The replica sees the same lag, which is why its trip comes 1.5 to
+2 times the sense_iv delay after its line crosses VTHR.
+
+## What the next attempt must change
+
+- The follower outputs must start each search at their operating point: a follower that stays
+  biased at a trickle between searches, a preset of LS and REF to their levels while MLRST is high, or
+  a sensor input that does not go through a gated follower.
+- The strobed sensors cost 3.5 fJ/bit against a budget of 1.0. Much of it is crowbar current while
+  STRB rises with the precharge pfets still on, and the 2/0.5 pair's drain junctions.
+- VTH's corner spread, mismatch and kick need a bias leg with matched area and a buffered or
+  sampled line.
+- The power row needs about 60 uW less than this circuit: the register clock now counts on VDD
+  (the clock gate moved it there from the CLK pin), so VDDA must come down towards its 0.24 mW budget.
