@@ -114,11 +114,22 @@ C1 (held at G by M6 until MLRST falls) or its twin CR, so LS and REF are still r
 and not between the line and VTH. The replica sees the same lag, which is why its trip comes 1.5 to
 2 times the sense_iv delay after its line crosses VTHR.
 
+The cut sense_mc deck at tt (`--samples 0`, with VBFOL, LS and REF saved in a scratch copy) shows
+where the lag comes from. Between searches M4 and M4R keep conducting below threshold with their
+heads off, so LS falls to 0.33 V and REF to 0.50 V, about 0.45 V under their levels in a search.
+After SAEN rises both climb at about 0.2 V/ns on M5's current alone. When the 34 follower heads of
+the column turn on, their gate-source capacitance lifts VBFOL from 0.640 to 0.690 V, which cuts M5's
+current, and VBFOL is still 0.678 V 2.5 ns later. The deck has only five amplifiers, so the whole
+macro's VBFOL moves further, which is why the macro fails at tt where the cut deck reads every flag
+right.
+
 ## What the next attempt must change
 
 - The follower outputs must start each search at their operating point: a follower that stays
   biased at a trickle between searches, a preset of LS and REF to their levels while MLRST is high, or
-  a sensor input that does not go through a gated follower.
+  a sensor input that does not go through a gated follower. VBFOL must not move when the heads
+  switch: a decoupled line, or follower loads biased from a line of their own that no switch
+  touches.
 - The strobed sensors cost 3.5 fJ/bit against a budget of 1.0. Much of it is crowbar current while
   STRB rises with the precharge pfets still on, and the 2/0.5 pair's drain junctions.
 - VTH's corner spread, mismatch and kick need a bias leg with matched area and a buffered or
