@@ -2,9 +2,7 @@ sense column under mismatch: one heavy match against the weakest single-bit miss
 * key 0100000000000010 (bit 15 first); rows: heavy match, and misses in the far columns 15 (B stack) and 14 (A stack).
 * A miss in a near column conducts through less match-line wire, so it decays faster and is left out.
 
-.include $ROOT/netlist/tcam_cell.sp
 .include $ROOT/netlist/tcam_row.sp
-.include $ROOT/netlist/dummy_column.sp
 .include $ROOT/netlist/sa_array.sp
 
 * KLU runs this deck about a quarter faster than the default sparse solver
@@ -23,126 +21,139 @@ vpd pd_drive 0 0
 rpd pd_drive pd 1k
 vcare care_drive 0 {vdd}
 rcare care_drive care 1k
-vdata0 data_drive0 0 0
-rdata0 data_drive0 data0 1k
-vdata1 data_drive1 0 {vdd}
-rdata1 data_drive1 data1 1k
-vdata2 data_drive2 0 0
-rdata2 data_drive2 data2 1k
-vdata3 data_drive3 0 0
-rdata3 data_drive3 data3 1k
-vdata4 data_drive4 0 0
-rdata4 data_drive4 data4 1k
-vdata5 data_drive5 0 0
-rdata5 data_drive5 data5 1k
-vdata6 data_drive6 0 0
-rdata6 data_drive6 data6 1k
-vdata7 data_drive7 0 0
-rdata7 data_drive7 data7 1k
-vdata8 data_drive8 0 0
-rdata8 data_drive8 data8 1k
-vdata9 data_drive9 0 0
-rdata9 data_drive9 data9 1k
-vdata10 data_drive10 0 0
-rdata10 data_drive10 data10 1k
-vdata11 data_drive11 0 0
-rdata11 data_drive11 data11 1k
-vdata12 data_drive12 0 0
-rdata12 data_drive12 data12 1k
-vdata13 data_drive13 0 0
-rdata13 data_drive13 data13 1k
-vdata14 data_drive14 0 {vdd}
-rdata14 data_drive14 data14 1k
-vdata15 data_drive15 0 0
-rdata15 data_drive15 data15 1k
+vone one_drive 0 {vdd}
+rone one_drive key_one 1k
+vzero zero_drive 0 0
+rzero zero_drive key_zero 1k
 
-* search lines and the dummy line
-xsearch0 data0 care slen sl0 slb0 vdd 0 sl_driver
-xsearch1 data1 care slen sl1 slb1 vdd 0 sl_driver
-xsearch2 data2 care slen sl2 slb2 vdd 0 sl_driver
-xsearch3 data3 care slen sl3 slb3 vdd 0 sl_driver
-xsearch4 data4 care slen sl4 slb4 vdd 0 sl_driver
-xsearch5 data5 care slen sl5 slb5 vdd 0 sl_driver
-xsearch6 data6 care slen sl6 slb6 vdd 0 sl_driver
-xsearch7 data7 care slen sl7 slb7 vdd 0 sl_driver
-xsearch8 data8 care slen sl8 slb8 vdd 0 sl_driver
-xsearch9 data9 care slen sl9 slb9 vdd 0 sl_driver
-xsearch10 data10 care slen sl10 slb10 vdd 0 sl_driver
-xsearch11 data11 care slen sl11 slb11 vdd 0 sl_driver
-xsearch12 data12 care slen sl12 slb12 vdd 0 sl_driver
-xsearch13 data13 care slen sl13 slb13 vdd 0 sl_driver
-xsearch14 data14 care slen sl14 slb14 vdd 0 sl_driver
-xsearch15 data15 care slen sl15 slb15 vdd 0 sl_driver
+* search lines
+* the far columns 14 and 15 decide the misses and keep a driver each. Column 1 and the thirteen
+* key-0 columns only couple into stacks whose upper device is off, yet that coupling moves the
+* separation by some 30 mV when their lines rise late, so every line keeps its own driver's
+* edge: the thirteen key-0 drivers are one instance of thirteen-fold width (m=13, one mismatch
+* draw), which loads the search enable as they do and drives their 39 compare gates
+xsearch14 key_one care slen sl14 slb14 vdd 0 sl_driver
+xsearch15 key_zero care slen sl15 slb15 vdd 0 sl_driver
+xsearch_one key_one care slen sl_one slb_one vdd 0 sl_driver
+xsearch_zero key_zero care slen sl_zero slb_zero vdd 0 sl_driver m=13
+
+* dummy line and pulse generator
 xsearch_dummy vdd vdd slen dsl dslb_unused vdd 0 sl_driver
-xdummy dsl dsl_far vdd 0 dummy_column
+xdummy dsl dsl_far 0 dummy_line
 xpulse clk se pd dsl_far vbsn slen saen mlrst pre excb strb valid vdd vdda 0 pulse_gen
 cvalid valid 0 10f
 
-* rows, latches preset at 1.5 V or 0 (the latch restores its rail)
-vbl bl_drive 0 {vdd}
-rbl bl_drive bl_idle 1k
-vwl wl_drive 0 0
-rwl wl_drive wl_off 1k
-xheavy wl_off bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle
-+ sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8 sl9 slb9 sl10 slb10 sl11 slb11 sl12 slb12 sl13 slb13 sl14 slb14 sl15 slb15
-+ ml0 vdd 0 tcam_row
-xfar_b wl_off bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle
-+ sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8 sl9 slb9 sl10 slb10 sl11 slb11 sl12 slb12 sl13 slb13 sl14 slb14 sl15 slb15
-+ ml1 vdd 0 tcam_row
-xfar_a wl_off bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle
-+ sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8 sl9 slb9 sl10 slb10 sl11 slb11 sl12 slb12 sl13 slb13 sl14 slb14 sl15 slb15
-+ ml2 vdd 0 tcam_row
+* the dummy column's wire and the compare gates on its line; the cells' latches and other
+* devices carry nothing the line sees
+.subckt dummy_line SL FAR VSS
+csl_0 SL VSS 0.80f
+rsl_1 SL sl_1 4.5
+csl_1 sl_1 VSS 0.80f
+rsl_2 sl_1 sl_2 4.5
+csl_2 sl_2 VSS 0.80f
+rsl_3 sl_2 sl_3 4.5
+csl_3 sl_3 VSS 0.80f
+rsl_4 sl_3 sl_4 4.5
+csl_4 sl_4 VSS 0.80f
+rsl_5 sl_4 sl_5 4.5
+csl_5 sl_5 VSS 0.80f
+rsl_6 sl_5 sl_6 4.5
+csl_6 sl_6 VSS 0.80f
+rsl_7 sl_6 sl_7 4.5
+csl_7 sl_7 VSS 0.80f
+rsl_8 sl_7 sl_8 4.5
+csl_8 sl_8 VSS 0.80f
+rsl_9 sl_8 sl_9 4.5
+csl_9 sl_9 VSS 0.80f
+rsl_10 sl_9 sl_10 4.5
+csl_10 sl_10 VSS 0.80f
+rsl_11 sl_10 sl_11 4.5
+csl_11 sl_11 VSS 0.80f
+rsl_12 sl_11 sl_12 4.5
+csl_12 sl_12 VSS 0.80f
+rsl_13 sl_12 sl_13 4.5
+csl_13 sl_13 VSS 0.80f
+rsl_14 sl_13 sl_14 4.5
+csl_14 sl_14 VSS 0.80f
+rsl_15 sl_14 sl_15 4.5
+csl_15 sl_15 VSS 0.80f
+rfar sl_15 FAR 0.1
+xgate0 VSS SL VSS VSS sky130_fd_pr__nfet_01v8 L=0.32 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate1 VSS sl_1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.32 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate2 VSS sl_2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.32 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate3 VSS sl_3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.32 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate4 VSS sl_4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.32 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate5 VSS sl_5 VSS VSS sky130_fd_pr__nfet_01v8 L=0.32 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate6 VSS sl_6 VSS VSS sky130_fd_pr__nfet_01v8 L=0.32 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate7 VSS sl_7 VSS VSS sky130_fd_pr__nfet_01v8 L=0.32 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate8 VSS sl_8 VSS VSS sky130_fd_pr__nfet_01v8 L=0.32 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate9 VSS sl_9 VSS VSS sky130_fd_pr__nfet_01v8 L=0.32 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate10 VSS sl_10 VSS VSS sky130_fd_pr__nfet_01v8 L=0.32 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate11 VSS sl_11 VSS VSS sky130_fd_pr__nfet_01v8 L=0.32 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate12 VSS sl_12 VSS VSS sky130_fd_pr__nfet_01v8 L=0.32 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate13 VSS sl_13 VSS VSS sky130_fd_pr__nfet_01v8 L=0.32 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate14 VSS sl_14 VSS VSS sky130_fd_pr__nfet_01v8 L=0.32 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate15 VSS sl_15 VSS VSS sky130_fd_pr__nfet_01v8 L=0.32 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends dummy_line
 
-* one node of each latch is set and the other follows through its inverter, because every
-* .ic node costs a scan of the whole matrix in each operating-point iteration
-.ic v(xheavy.xcell0.a)=1.5 v(xheavy.xcell0.b)=0
-.ic v(xheavy.xcell1.a)=0 v(xheavy.xcell1.b)=1.5
-.ic v(xheavy.xcell2.a)=1.5 v(xheavy.xcell2.b)=0
-.ic v(xheavy.xcell3.a)=1.5 v(xheavy.xcell3.b)=0
-.ic v(xheavy.xcell4.a)=1.5 v(xheavy.xcell4.b)=0
-.ic v(xheavy.xcell5.a)=1.5 v(xheavy.xcell5.b)=0
-.ic v(xheavy.xcell6.a)=1.5 v(xheavy.xcell6.b)=0
-.ic v(xheavy.xcell7.a)=1.5 v(xheavy.xcell7.b)=0
-.ic v(xheavy.xcell8.a)=1.5 v(xheavy.xcell8.b)=0
-.ic v(xheavy.xcell9.a)=1.5 v(xheavy.xcell9.b)=0
-.ic v(xheavy.xcell10.a)=1.5 v(xheavy.xcell10.b)=0
-.ic v(xheavy.xcell11.a)=1.5 v(xheavy.xcell11.b)=0
-.ic v(xheavy.xcell12.a)=1.5 v(xheavy.xcell12.b)=0
-.ic v(xheavy.xcell13.a)=1.5 v(xheavy.xcell13.b)=0
-.ic v(xheavy.xcell14.a)=0 v(xheavy.xcell14.b)=1.5
-.ic v(xheavy.xcell15.a)=1.5 v(xheavy.xcell15.b)=0
-.ic v(xfar_b.xcell0.a)=1.5 v(xfar_b.xcell0.b)=0
-.ic v(xfar_b.xcell1.a)=0 v(xfar_b.xcell1.b)=1.5
-.ic v(xfar_b.xcell2.a)=1.5 v(xfar_b.xcell2.b)=0
-.ic v(xfar_b.xcell3.a)=1.5 v(xfar_b.xcell3.b)=0
-.ic v(xfar_b.xcell4.a)=1.5 v(xfar_b.xcell4.b)=0
-.ic v(xfar_b.xcell5.a)=1.5 v(xfar_b.xcell5.b)=0
-.ic v(xfar_b.xcell6.a)=1.5 v(xfar_b.xcell6.b)=0
-.ic v(xfar_b.xcell7.a)=1.5 v(xfar_b.xcell7.b)=0
-.ic v(xfar_b.xcell8.a)=1.5 v(xfar_b.xcell8.b)=0
-.ic v(xfar_b.xcell9.a)=1.5 v(xfar_b.xcell9.b)=0
-.ic v(xfar_b.xcell10.a)=1.5 v(xfar_b.xcell10.b)=0
-.ic v(xfar_b.xcell11.a)=1.5 v(xfar_b.xcell11.b)=0
-.ic v(xfar_b.xcell12.a)=1.5 v(xfar_b.xcell12.b)=0
-.ic v(xfar_b.xcell13.a)=1.5 v(xfar_b.xcell13.b)=0
-.ic v(xfar_b.xcell14.a)=0 v(xfar_b.xcell14.b)=1.5
-.ic v(xfar_b.xcell15.a)=0 v(xfar_b.xcell15.b)=1.5
-.ic v(xfar_a.xcell0.a)=1.5 v(xfar_a.xcell0.b)=0
-.ic v(xfar_a.xcell1.a)=0 v(xfar_a.xcell1.b)=1.5
-.ic v(xfar_a.xcell2.a)=1.5 v(xfar_a.xcell2.b)=0
-.ic v(xfar_a.xcell3.a)=1.5 v(xfar_a.xcell3.b)=0
-.ic v(xfar_a.xcell4.a)=1.5 v(xfar_a.xcell4.b)=0
-.ic v(xfar_a.xcell5.a)=1.5 v(xfar_a.xcell5.b)=0
-.ic v(xfar_a.xcell6.a)=1.5 v(xfar_a.xcell6.b)=0
-.ic v(xfar_a.xcell7.a)=1.5 v(xfar_a.xcell7.b)=0
-.ic v(xfar_a.xcell8.a)=1.5 v(xfar_a.xcell8.b)=0
-.ic v(xfar_a.xcell9.a)=1.5 v(xfar_a.xcell9.b)=0
-.ic v(xfar_a.xcell10.a)=1.5 v(xfar_a.xcell10.b)=0
-.ic v(xfar_a.xcell11.a)=1.5 v(xfar_a.xcell11.b)=0
-.ic v(xfar_a.xcell12.a)=1.5 v(xfar_a.xcell12.b)=0
-.ic v(xfar_a.xcell13.a)=1.5 v(xfar_a.xcell13.b)=0
-.ic v(xfar_a.xcell14.a)=1.5 v(xfar_a.xcell14.b)=0
-.ic v(xfar_a.xcell15.a)=1.5 v(xfar_a.xcell15.b)=0
+* rows as compare stacks with their data gates tied to the stored values, because the latches
+* only hold those gates at a rail and cost 192 devices a word
+* heavy 0100000000000010
+xheavy0 vdd 0 sl_zero slb_zero ml0 0 tcam_compare
+xheavy1 0 vdd sl_one slb_one ml0_1 0 tcam_compare
+xheavy2 vdd 0 sl_zero slb_zero ml0_2 0 tcam_compare
+xheavy3 vdd 0 sl_zero slb_zero ml0_3 0 tcam_compare
+xheavy4 vdd 0 sl_zero slb_zero ml0_4 0 tcam_compare
+xheavy5 vdd 0 sl_zero slb_zero ml0_5 0 tcam_compare
+xheavy6 vdd 0 sl_zero slb_zero ml0_6 0 tcam_compare
+xheavy7 vdd 0 sl_zero slb_zero ml0_7 0 tcam_compare
+xheavy8 vdd 0 sl_zero slb_zero ml0_8 0 tcam_compare
+xheavy9 vdd 0 sl_zero slb_zero ml0_9 0 tcam_compare
+xheavy10 vdd 0 sl_zero slb_zero ml0_10 0 tcam_compare
+xheavy11 vdd 0 sl_zero slb_zero ml0_11 0 tcam_compare
+xheavy12 vdd 0 sl_zero slb_zero ml0_12 0 tcam_compare
+xheavy13 vdd 0 sl_zero slb_zero ml0_13 0 tcam_compare
+xheavy14 0 vdd sl14 slb14 ml0_14 0 tcam_compare
+xheavy15 vdd 0 sl15 slb15 ml0_15 0 tcam_compare
+xheavy_wire ml0 ml0_1 ml0_2 ml0_3 ml0_4 ml0_5 ml0_6 ml0_7 ml0_8 ml0_9 ml0_10 ml0_11 ml0_12 ml0_13 ml0_14 ml0_15 0 ml_wire
+
+* far_b 1100000000000010
+xfar_b0 vdd 0 sl_zero slb_zero ml1 0 tcam_compare
+xfar_b1 0 vdd sl_one slb_one ml1_1 0 tcam_compare
+xfar_b2 vdd 0 sl_zero slb_zero ml1_2 0 tcam_compare
+xfar_b3 vdd 0 sl_zero slb_zero ml1_3 0 tcam_compare
+xfar_b4 vdd 0 sl_zero slb_zero ml1_4 0 tcam_compare
+xfar_b5 vdd 0 sl_zero slb_zero ml1_5 0 tcam_compare
+xfar_b6 vdd 0 sl_zero slb_zero ml1_6 0 tcam_compare
+xfar_b7 vdd 0 sl_zero slb_zero ml1_7 0 tcam_compare
+xfar_b8 vdd 0 sl_zero slb_zero ml1_8 0 tcam_compare
+xfar_b9 vdd 0 sl_zero slb_zero ml1_9 0 tcam_compare
+xfar_b10 vdd 0 sl_zero slb_zero ml1_10 0 tcam_compare
+xfar_b11 vdd 0 sl_zero slb_zero ml1_11 0 tcam_compare
+xfar_b12 vdd 0 sl_zero slb_zero ml1_12 0 tcam_compare
+xfar_b13 vdd 0 sl_zero slb_zero ml1_13 0 tcam_compare
+xfar_b14 0 vdd sl14 slb14 ml1_14 0 tcam_compare
+xfar_b15 0 vdd sl15 slb15 ml1_15 0 tcam_compare
+xfar_b_wire ml1 ml1_1 ml1_2 ml1_3 ml1_4 ml1_5 ml1_6 ml1_7 ml1_8 ml1_9 ml1_10 ml1_11 ml1_12 ml1_13 ml1_14 ml1_15 0 ml_wire
+
+* far_a 0000000000000010
+xfar_a0 vdd 0 sl_zero slb_zero ml2 0 tcam_compare
+xfar_a1 0 vdd sl_one slb_one ml2_1 0 tcam_compare
+xfar_a2 vdd 0 sl_zero slb_zero ml2_2 0 tcam_compare
+xfar_a3 vdd 0 sl_zero slb_zero ml2_3 0 tcam_compare
+xfar_a4 vdd 0 sl_zero slb_zero ml2_4 0 tcam_compare
+xfar_a5 vdd 0 sl_zero slb_zero ml2_5 0 tcam_compare
+xfar_a6 vdd 0 sl_zero slb_zero ml2_6 0 tcam_compare
+xfar_a7 vdd 0 sl_zero slb_zero ml2_7 0 tcam_compare
+xfar_a8 vdd 0 sl_zero slb_zero ml2_8 0 tcam_compare
+xfar_a9 vdd 0 sl_zero slb_zero ml2_9 0 tcam_compare
+xfar_a10 vdd 0 sl_zero slb_zero ml2_10 0 tcam_compare
+xfar_a11 vdd 0 sl_zero slb_zero ml2_11 0 tcam_compare
+xfar_a12 vdd 0 sl_zero slb_zero ml2_12 0 tcam_compare
+xfar_a13 vdd 0 sl_zero slb_zero ml2_13 0 tcam_compare
+xfar_a14 vdd 0 sl14 slb14 ml2_14 0 tcam_compare
+xfar_a15 vdd 0 sl15 slb15 ml2_15 0 tcam_compare
+xfar_a_wire ml2 ml2_1 ml2_2 ml2_3 ml2_4 ml2_5 ml2_6 ml2_7 ml2_8 ml2_9 ml2_10 ml2_11 ml2_12 ml2_13 ml2_14 ml2_15 0 ml_wire
 
 * the other amplifiers see a line of about average load, an estimate
 cspare3 ml3 0 40f
