@@ -43,8 +43,7 @@ xdummy dsl dsl_far 0 dummy_line
 xpulse clk se pd dsl_far vbsn slen saen mlrst pre excb strb valid vdd vdda 0 pulse_gen
 cvalid valid 0 10f
 
-* the dummy column's wire and the compare gates on its line; the cells' latches and other
-* devices carry nothing the line sees
+* dummy column: its wire and the compare gates on its line, the only load its cells put there
 .subckt dummy_line SL FAR VSS
 csl_0 SL VSS 0.80f
 rsl_1 SL sl_1 4.5
