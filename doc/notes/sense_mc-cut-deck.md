@@ -61,6 +61,25 @@ without a strobe in the window prints 2 errors (the flags at 7.9 ns are still th
 | 1.62 V, 125 C | 1 of 10: sample 6, 2 errors, 499.04 mV, 7.4715 ns | 1 of 10: sample 1, 2 errors, 497.02 mV, 7.6767 ns |
 | 1.5 V, -40 C | none | none |
 
+Paired samples need the same draws in the blocks both decks share. In scratch copies of the two
+decks with the pulse generator, the sense column and the output latches moved to the top, so that
+they are expanded first and draw the same values for a seed, samples at 1.62 V and -40 C with the
+14 ns window paired up as below. What still differs is the draws of the compare stacks and the
+search-line drivers.
+
+| Seed | Before | After |
+|---|---|---|
+| 1 | 422.77 mV, 9.6742 ns | 421.44 mV, 9.6729 ns |
+| 2 | 686.55 mV, 11.6807 ns | 681.77 mV, 11.6403 ns |
+| 3 | 351.99 mV, 7.7880 ns | 360.33 mV, 7.7888 ns |
+| 4 | 494.28 mV, 10.1031 ns | 494.32 mV, 10.1059 ns |
+| 5 | 313.25 mV, 7.7094 ns | 315.67 mV, 7.7224 ns |
+| 11 | no strobe in 14 ns | no strobe in 14 ns |
+
+Every sample read its flags right. With the decks as committed, seeds 1 to 11 at the same case and
+window gave 452.5 mV mean and 58.8 mV sigma of separation before the cut, and 453.3 mV and 61.9 mV
+after.
+
 ## Run time
 
 | Run | Before | After |
