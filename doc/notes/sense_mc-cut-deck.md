@@ -76,9 +76,9 @@ search-line drivers.
 | 5 | 313.25 mV, 7.7094 ns | 315.67 mV, 7.7224 ns |
 | 11 | no strobe in 14 ns | no strobe in 14 ns |
 
-Every sample read its flags right. With the decks as committed, seeds 1 to 11 at the same case and
-window gave 452.5 mV mean and 58.8 mV sigma of separation before the cut, and 453.3 mV and 61.9 mV
-after.
+Every sample with a strobe read its flags right. With the decks as committed, seeds 1 to 11 at the
+same case and window all read their flags right and gave 452.5 mV mean and 58.8 mV sigma of
+separation before the cut, and 453.3 mV and 61.9 mV after.
 
 ## Run time
 
