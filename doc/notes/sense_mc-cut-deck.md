@@ -21,7 +21,7 @@ loads SLEN as the thirteen drivers do. Its thirteen copies share one mismatch dr
 move together under mismatch. `tests/test_sense_mc.py` checks that each row misses only where
 intended and that the dummy line matches the dummy column.
 
-Three other cuts were tried at tt and moved a figure by more than the deck's step-control noise
+Four other cuts were tried at tt and moved a figure by more than the deck's step-control noise
 (23 ps and 9 mV), so they were dropped:
 
 | Cut | separation_mv | t_strobe_ns |
