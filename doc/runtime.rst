@@ -64,9 +64,12 @@ halving check is not run yet.
 Whole-macro benches in CI
 -------------------------
 
-Wall time of each run in the CI run of this release, three signoff jobs at a time on the 8-core
-machine. Each run holds about 6 GB. The release-0.1 search deck (default trtol) took 5 min 46 s to
-8 min 30 s a run in the same setting.
+Wall time of each run in the clean-clone CI run of commit b258c4a, three signoff jobs at a time on
+the 8-core machine. Each run holds about 6 GB. The wake deck stops at the first search after the
+release that reads every flag right (``make_stimulus.py --first-correct`` writes the check instants
+into the stimulus), so it runs only as long as the wake-up needs; where no search reads right
+(ss_cold and fs_hot) it runs the whole 140 ns. The same deck before it stopped early took 9 to 14
+minutes a corner. The release-0.1 search deck (default trtol) took 5 min 46 s to 8 min 30 s a run.
 
 .. list-table::
    :header-rows: 1
@@ -78,33 +81,31 @@ machine. Each run holds about 6 GB. The release-0.1 search deck (default trtol) 
      - sf_cold
      - fs_hot
    * - search (trtol 2)
-     - 14 min 17 s
-     - 14 min 47 s
-     - 14 min 38 s
-     - 15 min 31 s
-     - 14 min 29 s
+     - 14 min 56 s
+     - 15 min 7 s
+     - 15 min 5 s
+     - 15 min 48 s
+     - 14 min 36 s
    * - wake
-     - 10 min 4 s
-     - 9 min 7 s
-     - 10 min 20 s
-     - 13 min 40 s
-     - 9 min 57 s
+     - 4 min 4 s
+     - 7 min 5 s
+     - 3 min 55 s
+     - 5 min 1 s
+     - 7 min 37 s
    * - energy
-     - 3 min 30 s
+     - 2 min 46 s
      - -
      - -
      - -
      - -
    * - power
-     - 7 min 26 s
+     - 5 min 13 s
      - -
      - -
      - -
      - -
 
-The search run misses the 10-minute aim at every corner. With only two sense_mc samples running
-beside it, a tt run of the same deck took 16 min 6 s (14 min 47 s of CPU), so a run's time varies with
-the machine by about as much as with the number of runs beside it.
+The search run misses the 10-minute aim at every corner.
 
 sense_mc
 --------
@@ -138,15 +139,13 @@ corners 26 s and the layout fault 14 s. ``make layout`` draws the column in Magi
 Continuous integration
 ----------------------
 
-The clean-clone CI run of commit f0c3fe0, which adds the drawn column (``bash .ci/run`` with an empty
-HOME, 8 cores, three signoff jobs at a time), took 86 minutes of wall time and 252 minutes of CPU time
-(14,499 s user and 641 s system) and ended SIGNOFF OPEN on both configurations. It misses the
-180 CPU-minute budget by as much as release 0.1 did; the column's own checks add under two minutes.
+The clean-clone CI run of commit b258c4a (``bash .ci/run`` with an empty HOME and CI=true, 8 cores,
+three signoff jobs at a time) took 84 minutes of wall time and 247 minutes of CPU time (14,148 s user
+and 665 s system) and ended SIGNOFF OPEN on both configurations. The shorter wake deck took about 28
+CPU-minutes for its five runs against 53 before. The search runs (75 CPU-minutes) and the 300 sense_mc
+samples of the deck before its cut (about 120) are the rest.
 
-The CI run of release 0.1 (``bash .ci/run`` in a clean clone with an empty HOME, 8 cores, three
-signoff jobs at a time) took 92 minutes of wall time and 263 minutes of CPU time (15,107 s user and
-682 s system) and ended SIGNOFF OPEN. It misses the budget of 180 CPU-minutes, and the 30-minute aim.
-The five search runs take about 73 CPU-minutes, the five wake runs 53, energy and power 11, and the
-300 sense_mc samples about 120. On a 2-core machine with the same per-run times the wall time would
-pass the 120-minute landing limit, so the wake bench's length and sense_mc's model expansion are the
-next places to cut. The release-0.1 CI run took 66 minutes of wall time and 186 CPU-minutes.
+The clean-clone CI run of commit f0c3fe0, which added the drawn column, took 86 minutes of wall time
+and 252 minutes of CPU time (14,499 s user and 641 s system). The CI run of release 0.1 took 92 minutes
+of wall time and 263 minutes of CPU time (15,107 s user and 682 s system). On a 2-core machine with the
+same per-run times a run of more than about 220 CPU-minutes would pass the 120-minute landing limit.

@@ -22,10 +22,10 @@ transistor level, writing and searching its pattern at typical.
 
 ## Results
 
-Every figure in the first table is from the schematic, in the clean-clone CI run of commit f0c3fe0
-(`bash .ci/run`, which runs `signoff run` at every corner), which printed the same figures as release
-0.1's, unless the row says otherwise. None comes
-from the model yet. A dash marks a corner at which the row is not taken.
+Every figure in the first table is from the schematic, in the clean-clone CI run of commit b258c4a
+(`bash .ci/run`, which runs `signoff run` at every corner). It printed the same search, energy, power
+and bias figures as release 0.1. None comes from the model yet. A dash marks a corner at which the
+row is not taken.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Met |
 |---|---|---|---|---|---|---|---|
@@ -38,14 +38,28 @@ from the model yet. A dash marks a corner at which the row is not taken.
 | sense_errors, sense_separation: 100 mismatch runs each at -40 C and 125 C | 0 errors, mean above 6 sigma | - | not measured | - | - | - | no |
 | sensing_energy: VDDA energy per bit per search, one match | 10 fJ | 16.8 fJ | - | - | - | - | no |
 | search_power: all supplies, 100 MHz random searches | 1.0 mW | 0.98 mW | - | - | - | - | yes |
-| wake_up: PD release to the first correct search, ns | 200 | 37.3 | none | 36.5 | 39.7 | none | no |
-| pd_leakage (stretch, reported): supply current in PD, clock running | none | 56.6 uA | 47.7 uA | 185 uA | - | - | reported |
+| wake_up: PD release to the first correct search, ns | 200 | 37.2 | none | 36.5 | 39.7 | none | no |
+| pd_leakage (stretch, reported): supply current in PD, clock running | none | 56.6 uA | 47.7 uA | 185 uA | 44.4 uA | - | reported |
 
 The mismatch rows are not measured because the strobe at ss_cold comes at or after the end of the
 bench's 8 ns window: 151 of the 200 samples have no strobe inside it. At ss_cold and fs_hot the wake bench sees no correct search
 within the 100 ns after the release. The search deck uses trtol = 2, chosen by a halving check that
 was run at tt and ss_cold outside CI (doc/runtime.rst). A search at 40 % duty cycle, run once with
 `make duty40` at ss_cold, read every flag right with a search time of 7.061 ns.
+
+The energy bench splits the VDDA charge of the measured search by the pfets that draw it
+(`signoff sim signoff/wolmatchline.toml energy --corner tt` on commit bf34630, schematic): the
+amplifiers' loops and followers take 6.56 fJ per bit, the currents into the lines 4.54, the sensors
+2.17, the bias 1.91, and the control-line drivers, which are what the groups leave of the total,
+1.63.
+
+A sense column with strobed sensors, a replica word timing the strobe, SAEN gating and a PD clock
+gate was built and measured in this release's work but is not merged: at tt it read 16 flags wrong
+and drew 1.052 mW, where the circuit above reads every flag right and draws 0.98 mW. Its design,
+figures and causes are in doc/notes/sense-column-strobed-attempt.md.
+
+Benches set latches and hint operating points by `.ic` only, because signoff fails a run whose `.ic`
+names a node that does not exist but not one whose `.nodeset` does (doc/notes/presets-missing-nodes.md).
 
 ### Drawn sense column
 
