@@ -64,7 +64,7 @@ halving check is not run yet.
 Whole-macro benches in CI
 -------------------------
 
-Wall time of each run in the clean-clone CI run of commit b258c4a, three signoff jobs at a time on
+Wall time of each run in the clean-clone CI run of commit 1a06348, three signoff jobs at a time on
 the 8-core machine. Each run holds about 6 GB. The wake deck stops at the first search after the
 release that reads every flag right (``make_stimulus.py --first-correct`` writes the check instants
 into the stimulus), so it runs only as long as the wake-up needs; where no search reads right
@@ -81,41 +81,43 @@ minutes a corner. The release-0.1 search deck (default trtol) took 5 min 46 s to
      - sf_cold
      - fs_hot
    * - search (trtol 2)
-     - 14 min 56 s
-     - 15 min 7 s
-     - 15 min 5 s
-     - 15 min 48 s
-     - 14 min 36 s
+     - 12 min 5 s
+     - 12 min 15 s
+     - 12 min 3 s
+     - 12 min 56 s
+     - 11 min 52 s
    * - wake
-     - 4 min 4 s
-     - 7 min 5 s
-     - 3 min 55 s
-     - 5 min 1 s
-     - 7 min 37 s
+     - 3 min 56 s
+     - 6 min 18 s
+     - 3 min 57 s
+     - 4 min 20 s
+     - 7 min 2 s
    * - energy
-     - 2 min 46 s
+     - 2 min 39 s
      - -
      - -
      - -
      - -
    * - power
-     - 5 min 13 s
+     - 5 min 17 s
      - -
      - -
      - -
      - -
 
-The search run misses the 10-minute aim at every corner.
+The search run misses the 10-minute aim at every corner. In the CI run of commit b258c4a, beside
+the uncut sense_mc deck, the same search runs took 14 min 36 s to 15 min 48 s, so a run's time
+varies with what runs beside it by about a fifth.
 
 sense_mc
 --------
 
-A sample holds about 1.7 GB. In the CI run of this release the samples took 23.5 s on average at
--40 C (46 s at most), 21.8 s at 125 C (25 s at most) and 27.9 s at 1.5 V (70 s at most, where the
-operating point still falls back to gmin stepping). Of that, 8 to 11 s is parsing and expanding the
-kit's models. Before the latch presets and operating-point hints (doc/notes/sense_mc-operating-point.md)
-an ss_cold sample took 50 to 90 s whenever the operating point fell back to gmin stepping, which it did
-in four of five samples at -40 C. The 12 s aim is missed.
+The deck is cut to what its rows need (doc/notes/sense_mc-cut-deck.md): about 920 devices against
+about 2,050, and 0.76 GB a sample against 1.7 GB. One sample at -40 C alone takes 8.0 s by ngspice's
+own count, against 16.8 s for the deck before the cut on the same seed. In the CI run of commit
+1a06348 the run folders give 6.4 s on average (11.8 s at most) at -40 C, 6.1 s (8.0 s) at 125 C and
+6.3 s (11.7 s) at 1.5 V, taken as the span between each run's command and log files. In the CI run
+of commit b258c4a the uncut deck took 21 to 28 s a sample.
 
 .. list-table::
    :header-rows: 1
@@ -126,8 +128,6 @@ in four of five samples at -40 C. The 12 s aim is missed.
      - 16 s
    * - sense_iv
      - 14 s
-   * - sense_mc, one nominal sample
-     - 22 s
 
 Drawn sense column
 ------------------
@@ -139,13 +139,14 @@ corners 26 s and the layout fault 14 s. ``make layout`` draws the column in Magi
 Continuous integration
 ----------------------
 
-The clean-clone CI run of commit b258c4a (``bash .ci/run`` with an empty HOME and CI=true, 8 cores,
-three signoff jobs at a time) took 84 minutes of wall time and 247 minutes of CPU time (14,148 s user
-and 665 s system) and ended SIGNOFF OPEN on both configurations. The shorter wake deck took about 28
-CPU-minutes for its five runs against 53 before. The search runs (75 CPU-minutes) and the 300 sense_mc
-samples of the deck before its cut (about 120) are the rest.
+The clean-clone CI run of commit 1a06348 (``bash .ci/run`` with an empty HOME and CI=true, 8 cores,
+three signoff jobs at a time) took 46 minutes of wall time and 133 minutes of CPU time (7,665 s user
+and 335 s system) and ended SIGNOFF OPEN on both configurations. It meets the budget of 180
+CPU-minutes and misses the 30-minute aim. The five search runs take about 61 CPU-minutes, the five
+wake runs 26, energy and power 8, and the 300 sense_mc samples about 32.
 
-The clean-clone CI run of commit f0c3fe0, which added the drawn column, took 86 minutes of wall time
-and 252 minutes of CPU time (14,499 s user and 641 s system). The CI run of release 0.1 took 92 minutes
-of wall time and 263 minutes of CPU time (15,107 s user and 682 s system). On a 2-core machine with the
+The clean-clone CI run of commit b258c4a, the same circuit and decks before the sense_mc cut and the
+energy groups, took 84 minutes of wall time and 247 minutes of CPU time (14,148 s user and 665 s
+system). The run of commit f0c3fe0, which added the drawn column, took 86 minutes and 252
+CPU-minutes, and the run of release 0.1 92 minutes and 263 CPU-minutes. On a 2-core machine with the
 same per-run times a run of more than about 220 CPU-minutes would pass the 120-minute landing limit.

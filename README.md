@@ -22,9 +22,9 @@ transistor level, writing and searching its pattern at typical.
 
 ## Results
 
-Every figure in the first table is from the schematic, in the clean-clone CI run of commit b258c4a
-(`bash .ci/run`, which runs `signoff run` at every corner). It printed the same search, energy, power
-and bias figures as release 0.1. None comes from the model yet. A dash marks a corner at which the
+Every figure in the first table is from the schematic, in the clean-clone CI run of commit 1a06348
+(`bash .ci/run`, which runs `signoff run` at every corner, 46 minutes and 133 CPU-minutes on 8 cores).
+It printed the same search, energy, power and bias figures as release 0.1. None comes from the model yet. A dash marks a corner at which the
 row is not taken.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Met |
