@@ -7,7 +7,9 @@ clock gate. It works as a circuit but misses two rows that the release-0.1 circu
 and search_power, so it is not on main. Its schematics were on a branch that a stop does not keep.
 This note holds what is needed to rebuild it and the figures it gave. Every run below is
 `signoff sim signoff/wolmatchline.toml BENCH --corner ...` on the schematic of that branch, outside
-CI, and none of its run folders is kept.
+CI, and none of its run folders is kept. The whole-macro power and energy runs were made before the
+last pulse-generator and sense-column commits of the branch, and the search run after them (the
+first search run, before them, read 18 flags wrong).
 
 ## Circuit
 
