@@ -53,10 +53,17 @@ amplifiers' loops and followers take 6.56 fJ per bit, the currents into the line
 2.17, the bias 1.91, and the control-line drivers, which are what the groups leave of the total,
 1.63.
 
+The power bench also prints the power drawn from the CLK pin's driver, which charges the input
+registers' clock load: 0.047 mW at tt beside 0.982 mW from the supplies (`signoff sim
+signoff/wolmatchline.toml power --corner tt` on the schematic, with the benches of the commit that
+added the print). search_power takes the supplies only, as the specification sets it.
+
 A sense column with strobed sensors, a replica word timing the strobe, SAEN gating and a PD clock
-gate was built and measured in this release's work but is not merged: at tt it read 16 flags wrong
-and drew 1.052 mW, where the circuit above reads every flag right and draws 0.98 mW. Its design,
-figures and causes are in doc/notes/sense-column-strobed-attempt.md.
+gate was built and measured in this release's work but is not merged. The first attempt read 16 flags
+wrong at tt and drew 1.052 mW. The second, whose followers are never gated, reads every flag right at
+tt but draws 1.021 mW at best, where the circuit above reads every flag right and draws 0.98 mW (all
+`signoff sim ... --corner tt` on the schematic, outside CI). Its design, figures and causes are in
+doc/notes/sense-column-strobed-attempt.md.
 
 Benches set latches and hint operating points by `.ic` only, because signoff fails a run whose `.ic`
 names a node that does not exist but not one whose `.nodeset` does (doc/notes/presets-missing-nodes.md).

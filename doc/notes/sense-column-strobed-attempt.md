@@ -3,8 +3,9 @@
 The release-0.2 sense column was rebuilt to the revised plan: sixteen sensors that decide at STRB,
 one replica word whose amplifier has the only continuous sensor and times STRB, SAEN and SAENB gating
 of every branch, the line thresholds VTH and VTHR from the bias, and a pulse generator with a PD
-clock gate. It works as a circuit but misses two rows that the release-0.1 circuit meets, function_tt
-and search_power, so it is not on main. Its schematics were on a branch that a stop does not keep.
+clock gate. The first attempt works as a circuit but misses two rows that the release-0.1 circuit
+meets, function_tt and search_power. The second attempt (the last section) meets function_tt but not
+search_power, so the column is not on main. Its schematics were on a branch that a stop does not keep.
 This note holds what is needed to rebuild it and the figures it gave. Every run below is
 `signoff sim signoff/wolmatchline.toml BENCH --corner ...` on the schematic of that branch, outside
 CI, and none of its run folders is kept. The whole-macro power and energy runs were made before the
@@ -138,3 +139,71 @@ right.
   sampled line.
 - The power row needs about 60 uW less than this circuit: the register clock now counts on VDD
   (the clock gate moved it there from the CLK pin), so VDDA must come down towards its 0.24 mW budget.
+
+## Second attempt
+
+The second attempt started from the branch of the first (the schematics above, with main's presets,
+wake stop and energy groups merged in) and changed one thing at a time. Every figure below is from
+`signoff sim signoff/wolmatchline.toml BENCH --corner ...` on the schematic, outside CI; the steps are
+cumulative, and no run folder is kept.
+
+| Step | Change | search at tt | power at tt | energy at tt |
+|---|---|---|---|---|
+| 1 | followers never gated: head switches MH and MHR removed (SAENB leaves the amplifiers), M5 and M5R 0.5/0.5 (about 2.8 uA) | 0 wrong flags, 4.77 ns | 1.161 mW (VDDA 306 uA, VDD 339 uA) | 21.46 fJ/bit |
+| 2 | M5 and M5R 0.5/1 (about 1.2 uA), M4 and M4R 2/0.25, the replica's extra follower current removed, strobed-sensor tail 1.5 um and output inverters 0.84 um | 0 wrong, 8.21 ns (replica SOUT 7.52 ns) | 1.144 mW | - |
+| 3 | the replica's extra follower current back as one ungated 0.5/0.5 pfet on each of its LS and REF, strobed sensor as in the first attempt again | 0 wrong, 5.82 ns | 1.078 mW (VDDA 263 uA, VDD 336 uA) | 20.09 fJ/bit |
+| 4 | IFEED raised (M8 0.65/1), a reset pfet on the replica sensor's X, and the register clock gate made a transmission gate from CLK | 0 wrong, 5.96 ns | 1.039 mW (VDDA 262 uA, VDD 314 uA) | 18.81 fJ/bit |
+| 5 | M5 and M5R 0.5/1.5 (about 0.8 uA), M4 and M4R 1.4/0.35 | 0 wrong, 5.64 ns | 1.032 mW (VDDA 259 uA, VDD 314 uA) | - |
+| 6 | VTHR string 30 um instead of 37 um (VTHR 1.65 times VTH at tt), SAENB driver 1/0.5 for the replica alone | 0 wrong, 5.56 ns | 1.021 mW (VDDA 254 uA, VDD 313 uA), 0.056 mW more from the CLK pin | 19.06 fJ/bit |
+| 7 | IFEED raised again (M8 0.75/1) | - | 1.025 mW | - |
+
+What the steps show:
+
+- The cause named in the first attempt holds. With the followers never gated, LS and REF hold their
+  levels between searches, G is not kicked when MLRST falls (0.786 V against VGREF 0.797 V, 0.5 ns after
+  the release, in a scratch deck of the bias and one amplifier), and the whole macro reads every flag
+  right at tt at every step.
+- Gating the followers a second way does not help: with a head and a foot switch frozen at the end of a
+  search, LS starts the next one 120 to 220 mV above its level and G is 33 to 58 mV lower than with
+  continuous followers half a nanosecond after the release (scratch deck, three cycles, 2.8 uA followers). A trickle current of one eighth leaves LS
+  138 mV low, and the step slews at the follower current into the 26 fF that LS carries while G is held.
+- Less follower current saves less than it costs: the LS pole slows the loop and the replica, the search
+  gets longer, and the loops, lines and replica sensor stay enabled longer. Step 5 moved VDDA by only
+  4 uA for 34 followers cut from 1.2 to 0.8 uA.
+- The transmission-gate clock gate moves the register clock load back to the CLK pin, as in release 0.1
+  (0.056 mW from the pin's driver, printed by the power bench beside the supplies); a buffered gate put
+  it on VDD.
+- VDDA by group at step 4 (energy bench, one search): amplifiers' loops and followers 0.69 pC, lines
+  0.52 pC, strobed sensors 0.49 pC, replica amplifier and sensor 0.38 pC, bias 0.28 pC, control lines
+  0.32 pC. A strobed sensor takes 28 to 36 fC a decision in a block bench, and in the energy run of
+  step 3, 21 of sensor 0's 37 fC came through the precharge pfet of the side that fell; the replica sensor's tail is 28 uA for the whole enabled window.
+
+Side effects found on the way:
+
+- sense_iv at fs_hot: with M4 at 2/0.25 and 1.2 uA, LS sits at 0.82 V when the line is at the replica
+  threshold, the strobe kicks LS and REF down by about 0.12 V, and the strobed sensor does not resolve
+  within the bench's 1 ns strobe, so the bench stops and sense_poles has no value there. M4 at 1.4/0.35
+  lifts LS by about 0.1 V and the sensor resolves in 1.03 ns (step 5); at step 7 it fails again (the lower VTHR of step 6
+  gives it less input; step 6 alone was not run at fs_hot). A pair of 2/0.35 resolves in about 0.85 ns in a scratch copy. In the
+  macro CAP follows STRB by about 0.3 ns, so fs_hot would read flags wrong either way.
+- At step 5, at the five corners: sense_poles 0.55 to 1.29 (ff_hot lowest), threshold 150 to 205 mV,
+  replica threshold 273 to 401 mV, replica sensor delay 1.51 ns at tt and 2.13 ns at ss_cold (limits 0.6
+  and 1.0 ns), strobed resolution 0.25 to 1.03 ns, pair margin -31 mV at sf_cold and 45 mV at ss_cold
+  (at least 100 mV), and M1's margin 161 mV at sf_cold. sense_mc at tt (nominal) read no flag wrong with
+  a separation of 261 mV; the wake bench gave 48.4 ns at tt; bias_startup and bias_loop stayed met.
+- VDD at step 7, from the channel charge of every pfet tied to VDD over the power bench's random
+  searches (a scratch copy of its deck; the charge includes crowbar current, so the sum, about 350 uA,
+  is above the 313 uA of the supply): 17 search-line drivers 8.0 uA each, 37 input registers 2.4 uA
+  each, 16 output latches 1.5 uA each, 16 write drivers 1.0 uA each (their data gates follow the key),
+  the row decoder 4.5 uA and the pulse generator 83 uA. The pulse generator's share is spread over many
+  gates: the SLEN driver 11.3 uA, the ARM driver 7.1 uA, the gates on the register clear about 17 uA,
+  the dummy-line detector 3.9 uA and the CAP driver 3.8 uA. Its drivers were sized for speed and not
+  yet for charge, which is the nearest place to find the 21 uW that the second attempt lacks.
+- Tried and undone: halving the bias's MN2 moved VTH from 180 to 354 mV; a 1.5 um strobed-sensor tail
+  with a ten-unit replica tail made fs_hot fail and lifted the replica threshold to 342 mV.
+
+So the column now works at tt but draws 1.021 mW at best against the 1.0 mW that main meets, and it is
+not merged. The power is spread over every group, so no single change closes it; the next attempt needs
+the search itself faster (the replica sensor's delay is 2.5 times its limit, and every enabled branch
+runs for the whole 5 ns window), a strobed sensor with smaller switched nodes, and LS held higher at
+fs_hot.
