@@ -139,6 +139,14 @@ corners 26 s and the layout fault 14 s. ``make layout`` draws the column in Magi
 Continuous integration
 ----------------------
 
+The clean-clone CI run of commit 5b210b0 (``bash .ci/run`` with an empty HOME and CI=true, 8 cores,
+three signoff jobs at a time), whose benches differ from 1a06348's only by the power bench's print of
+the CLK pin's share, took 38 minutes of wall time and 111 minutes of CPU time (6,329 s user and 306 s
+system) and ended SIGNOFF OPEN on both configurations, with the same figures. It meets the budget of
+180 CPU-minutes and 75 minutes of wall time and misses the 30-minute aim. Its CPU time is 22 minutes
+under 1a06348's with the same decks; nothing else ran on the machine beside it, and what ran beside
+the earlier run is not recorded, so the difference is not traced.
+
 The clean-clone CI run of commit 1a06348 (``bash .ci/run`` with an empty HOME and CI=true, 8 cores,
 three signoff jobs at a time) took 46 minutes of wall time and 133 minutes of CPU time (7,665 s user
 and 335 s system) and ended SIGNOFF OPEN on both configurations. It meets the budget of 180
