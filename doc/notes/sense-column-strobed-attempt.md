@@ -157,19 +157,23 @@ cumulative, and no run folder is kept.
 | 6 | VTHR string 30 um instead of 37 um (VTHR 1.65 times VTH at tt), SAENB driver 1/0.5 for the replica alone | 0 wrong, 5.56 ns | 1.021 mW (VDDA 254 uA, VDD 313 uA), 0.056 mW more from the CLK pin | 19.06 fJ/bit |
 | 7 | IFEED raised again (M8 0.75/1) | - | 1.025 mW | - |
 
+The energy run of step 3 was made with the replica's extra follower pfets at 0.5/1, before they became
+0.5/0.5; its search and power runs had 0.5/0.5.
+
 What the steps show:
 
 - The cause named in the first attempt holds. With the followers never gated, LS and REF hold their
-  levels between searches, G is not kicked when MLRST falls (0.786 V against VGREF 0.797 V, 0.5 ns after
-  the release, in a scratch deck of the bias and one amplifier), and the whole macro reads every flag
+  levels between searches, G is not kicked when MLRST falls (0.786 V against VGREF 0.797 V, 3.5 ns after
+  the release with ML held at 0 V, in a scratch deck of the bias and one amplifier), and the whole macro reads every flag
   right at tt at every step.
 - Gating the followers a second way does not help: with a head and a foot switch frozen at the end of a
-  search, LS starts the next one 120 to 220 mV above its level and G is 33 to 58 mV lower than with
-  continuous followers half a nanosecond after the release (scratch deck, three cycles, 2.8 uA followers). A trickle current of one eighth leaves LS
+  search, LS starts the next one 120 to 220 mV above its level and G is 33 to 70 mV lower than with
+  continuous followers half a nanosecond after the release (scratch deck, third of four cycles, 2.8 uA
+  followers). A trickle current of one eighth leaves LS
   138 mV low, and the step slews at the follower current into the 26 fF that LS carries while G is held.
 - Less follower current saves less than it costs: the LS pole slows the loop and the replica, the search
-  gets longer, and the loops, lines and replica sensor stay enabled longer. Step 5 moved VDDA by only
-  4 uA for 34 followers cut from 1.2 to 0.8 uA.
+  gets longer, and the loops, lines and replica sensor stay enabled longer. Step 5, which also lifted LS with
+  M4, moved VDDA by only 4 uA for 34 followers cut from 1.2 to 0.8 uA.
 - The transmission-gate clock gate moves the register clock load back to the CLK pin, as in release 0.1
   (0.056 mW from the pin's driver, printed by the power bench beside the supplies); a buffered gate put
   it on VDD.
@@ -185,7 +189,8 @@ Side effects found on the way:
   within the bench's 1 ns strobe, so the bench stops and sense_poles has no value there. M4 at 1.4/0.35
   lifts LS by about 0.1 V and the sensor resolves in 1.03 ns (step 5); at step 7 it fails again (the lower VTHR of step 6
   gives it less input; step 6 alone was not run at fs_hot). A pair of 2/0.35 resolves in about 0.85 ns in a scratch copy. In the
-  macro CAP follows STRB by about 0.3 ns, so fs_hot would read flags wrong either way.
+  macro CAP follows STRB by about 0.3 ns at tt, so at fs_hot the latches would capture before the
+  sensors resolve; the macro was not run at fs_hot.
 - At step 5, at the five corners: sense_poles 0.55 to 1.29 (ff_hot lowest), threshold 150 to 205 mV,
   replica threshold 273 to 401 mV, replica sensor delay 1.51 ns at tt and 2.13 ns at ss_cold (limits 0.6
   and 1.0 ns), strobed resolution 0.25 to 1.03 ns, pair margin -31 mV at sf_cold and 45 mV at ss_cold
