@@ -14,14 +14,14 @@ cell array alone: latches started near balance must regenerate to the rails
 vdd vdd 0 {vdd}
 .csparam vdd_value={vdd}
 
-* ports in tcam_array's order: WL0-15, four bit lines a column, two search lines a column and
-* ML0-15, all at VSS, then VDD and VSS
-xarr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+* ports in tcam_array's order: VDD and VSS, then WL0-15, four bit lines a column, two search
+* lines a column and ML0-15, all at VSS
+xarr vdd 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vdd 0 tcam_array
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 tcam_array
 
 * A and BB at 0.6 VDD, AB and B at 0.4 VDD: every latch a little off balance towards A = 1, B = 0
 * word 0
@@ -81,8 +81,5 @@ foreach word 0 15
   end
 end
 echo "unsettled_latches = $&unsettled"
-* the array's supply current at the end, for the record
-let array_vdd_ua = -i(vdd)[last] * 1e6
-echo "array_vdd_ua = $&array_vdd_ua"
 .endc
 .end

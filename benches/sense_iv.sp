@@ -36,15 +36,15 @@ rwl wl_drive wl_off 1k
 vheavy ramp ml_heavy 0
 vmiss ramp ml_miss 0
 vlight ramp ml_light 0
-xheavy wl_off bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle
+xheavy vdd 0 wl_off bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle
 + key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high
-+ ml_heavy vdd 0 tcam_row
-xmiss wl_off bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle
++ ml_heavy tcam_row
+xmiss vdd 0 wl_off bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle
 + key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high
-+ ml_miss vdd 0 tcam_row
-xlight wl_off bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle
++ ml_miss tcam_row
+xlight vdd 0 wl_off bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle bl_idle
 + key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high key_low key_high
-+ ml_light vdd 0 tcam_row
++ ml_light tcam_row
 .ic v(xheavy.xcell0.a)={vdd} v(xheavy.xcell0.ab)=0 v(xheavy.xcell0.b)=0 v(xheavy.xcell0.bb)={vdd}
 .ic v(xheavy.xcell1.a)={vdd} v(xheavy.xcell1.ab)=0 v(xheavy.xcell1.b)=0 v(xheavy.xcell1.bb)={vdd}
 .ic v(xheavy.xcell2.a)={vdd} v(xheavy.xcell2.ab)=0 v(xheavy.xcell2.b)=0 v(xheavy.xcell2.bb)={vdd}

@@ -1,11 +1,11 @@
 * one 16-bit word, column 0 at the sense amplifier end of ML
 
-.subckt tcam_row WL BLA0 BLAB0 BLB0 BLBB0 BLA1 BLAB1 BLB1 BLBB1 BLA2 BLAB2 BLB2 BLBB2 BLA3 BLAB3
+.subckt tcam_row VDD VSS WL BLA0 BLAB0 BLB0 BLBB0 BLA1 BLAB1 BLB1 BLBB1 BLA2 BLAB2 BLB2 BLBB2 BLA3 BLAB3
 + BLB3 BLBB3 BLA4 BLAB4 BLB4 BLBB4 BLA5 BLAB5 BLB5 BLBB5 BLA6 BLAB6 BLB6 BLBB6 BLA7 BLAB7 BLB7 BLBB7
 + BLA8 BLAB8 BLB8 BLBB8 BLA9 BLAB9 BLB9 BLBB9 BLA10 BLAB10 BLB10 BLBB10 BLA11 BLAB11 BLB11 BLBB11
 + BLA12 BLAB12 BLB12 BLBB12 BLA13 BLAB13 BLB13 BLBB13 BLA14 BLAB14 BLB14 BLBB14 BLA15 BLAB15 BLB15
 + BLBB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9
-+ SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML VDD VSS
++ SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML
 
 * cells
 xcell0 WL BLA0 BLAB0 BLB0 BLBB0 SL0 SLB0 ML VDD VSS tcam_cell

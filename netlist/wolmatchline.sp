@@ -89,10 +89,10 @@ xdummy dsl dsl_far VDD VSS dummy_column
 xpulse CLK SE PD dsl_far vbsn slen saen mlrst pre excb strb VALID VDD VDDA VSS pulse_gen
 
 * array
-xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+xarray VDD VSS wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + bla0 blab0 blb0 blbb0 bla1 blab1 blb1 blbb1 bla2 blab2 blb2 blbb2 bla3 blab3 blb3 blbb3 bla4 blab4 blb4 blbb4 bla5 blab5 blb5 blbb5 bla6 blab6 blb6 blbb6 bla7 blab7 blb7 blbb7 bla8 blab8 blb8 blbb8 bla9 blab9 blb9 blbb9 bla10 blab10 blb10 blbb10 bla11 blab11 blb11 blbb11 bla12 blab12 blb12 blbb12 bla13 blab13 blb13 blbb13 bla14 blab14 blb14 blbb14 bla15 blab15 blb15 blbb15
 + sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8 sl9 slb9 sl10 slb10 sl11 slb11 sl12 slb12 sl13 slb13 sl14 slb14 sl15 slb15
-+ ml0 ml1 ml2 ml3 ml4 ml5 ml6 ml7 ml8 ml9 ml10 ml11 ml12 ml13 ml14 ml15 VDD VSS tcam_array
++ ml0 ml1 ml2 ml3 ml4 ml5 ml6 ml7 ml8 ml9 ml10 ml11 ml12 ml13 ml14 ml15 tcam_array
 
 * sensing
 xsense ml0 ml1 ml2 ml3 ml4 ml5 ml6 ml7 ml8 ml9 ml10 ml11 ml12 ml13 ml14 ml15
