@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
 from the requirement and the plan. A second review of the plan added two cases (S1 and S2). Release
 0.1 was then reviewed from its netlists and from two search runs that saved the inner nodes, and the
 revised plan by a reviewer who worked cases by arithmetic (R16 to R24). The release-0.2 work and its
-revised plan were reviewed once more (R25 to R32). The table keeps each finding, its severity, the fix,
-and the test or run that covers it. "Not run yet" marks a covering run that does not exist in this
+revised plan were reviewed once more (R25 to R32), and main's netlists once more (R33). The table
+keeps each finding, its severity, the fix, and the test or run that covers it. "Not run yet" marks a covering run that does not exist in this
 release; such a run is listed in signoff/pending. The fixes of R25 to R32 are the plan's. The strobed
 sense column that carries them was built and measured in the release-0.2 work but is not on main
 (doc/notes/sense-column-strobed-attempt.md).
@@ -237,3 +237,9 @@ sense column that carries them was built and measured in the release-0.2 work bu
      - Each amplifier makes its own reference REF with a local follower from the shared VTH line,
        so the sensors' kick stays on local nodes.
      - not run on main; on the strobed column the search deck printed a 28 mV move at tt.
+   * - R33
+     - ngspice reads a supply past a line's 99th node as the parameter vdd, so the cell array had
+       no supply in any deck.
+     - moderate
+     - Supplies first on every long node list.
+     - array_latch at every corner; tests/test_port_order.py.

@@ -128,6 +128,12 @@ of commit b258c4a the uncut deck took 21 to 28 s a sample.
      - 16 s
    * - sense_iv
      - 14 s
+   * - array_latch
+     - 36 s
+
+array_latch's time is from ``signoff run -j 3 signoff/wolmatchline.toml`` on commit c9fd3ca, where
+it took 34 to 37 s at each of the five corners; in a scratch run of the same deck ngspice's own
+count gave 23 s of it to expanding the array's subcircuits.
 
 Drawn sense column
 ------------------

@@ -22,36 +22,35 @@ transistor level, writing and searching its pattern at typical.
 
 ## Results
 
-Every figure in the first table is from the schematic, in the clean-clone CI run of commit 1a06348
-(`bash .ci/run`, which runs `signoff run` at every corner, 46 minutes and 133 CPU-minutes on 8 cores).
-It printed the same search, energy, power and bias figures as release 0.1. None comes from the model yet. A dash marks a corner at which the
-row is not taken.
+Every figure in the first table is from the schematic, in `signoff run -j 3
+signoff/wolmatchline.toml` on commit c9fd3ca (45 minutes on 8 cores, outside CI). None comes from
+the model yet. A dash marks a corner at which the row is not taken.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Met |
 |---|---|---|---|---|---|---|---|
 | function_tt: wrong flags, full pattern | 0 | 0 | - | - | - | - | yes |
 | function: wrong flags, full pattern | 0 | 0 | 0 | 0 | 0 | 15 | no |
-| search_time: CLK edge to valid flags | 5.0 ns | 4.264 | 7.076 | 3.437 | 6.649 | 3.446 | no |
+| search_time: CLK edge to valid flags | 5.0 ns | 4.263 | 7.077 | 3.435 | 6.649 | 3.440 | no |
 | sense_poles: matched over one-bit-miss pole | 0.5 to 2 | 0.99 | 1.08 | 0.97 | 0.69 | 1.19 | yes |
 | bias_startup: all-zero to 1 %, ns | 200 | 24.4 | 27.8 | 23.6 | 24.9 | 26.6 | yes |
 | bias_loop: peak loop gain | 0.9 | 0.60 | 0.59 | 0.60 | 0.60 | 0.58 | yes |
 | sense_errors, sense_separation: 100 mismatch runs each at -40 C and 125 C | 0 errors, mean above 6 sigma | - | not measured | - | - | - | no |
-| sensing_energy: VDDA energy per bit per search, one match | 10 fJ | 16.8 fJ | - | - | - | - | no |
+| sensing_energy: VDDA energy per bit per search, one match | 10 fJ | 16.6 fJ | - | - | - | - | no |
 | search_power: all supplies, 100 MHz random searches | 1.0 mW | 0.98 mW | - | - | - | - | yes |
 | wake_up: PD release to the first correct search, ns | 200 | 37.2 | none | 36.5 | 39.7 | none | no |
-| pd_leakage (stretch, reported): supply current in PD, clock running | none | 56.6 uA | 47.7 uA | 185 uA | 44.4 uA | - | reported |
+| array_latch (the project's own): latches of words 0 and 15 not at their rails 5 ns after a start 0.2 VDD off balance | 0 | 0 | 0 | 0 | 0 | 0 | yes |
+| pd_leakage (stretch, reported): supply current in PD, clock running | none | 56.6 uA | 47.7 uA | 185 uA | 44.4 uA | 122 uA | reported |
 
 The mismatch rows are not measured because the strobe at ss_cold comes at or after the end of the
-bench's 8 ns window: 151 of the 200 samples have no strobe inside it. At ss_cold and fs_hot the wake bench sees no correct search
+bench's 8 ns window: 149 of the 200 samples have no strobe inside it. At ss_cold and fs_hot the wake bench sees no correct search
 within the 100 ns after the release. The search deck uses trtol = 2, chosen by a halving check that
 was run at tt and ss_cold outside CI (doc/runtime.rst). A search at 40 % duty cycle, run once with
 `make duty40` at ss_cold, read every flag right with a search time of 7.061 ns.
 
-The energy bench splits the VDDA charge of the measured search by the pfets that draw it
-(`signoff sim signoff/wolmatchline.toml energy --corner tt` on commit bf34630, schematic): the
-amplifiers' loops and followers take 6.56 fJ per bit, the currents into the lines 4.54, the sensors
-2.17, the bias 1.91, and the control-line drivers, which are what the groups leave of the total,
-1.63.
+The energy bench splits the VDDA charge of the measured search by the pfets that draw it (the run
+of commit c9fd3ca above): the amplifiers' loops and followers take 6.49 fJ per bit, the currents into
+the lines 4.42, the sensors 2.10, the bias 1.91, and the control-line drivers, which are what the
+groups leave of the total, 1.65.
 
 The power bench also prints the power drawn from the CLK pin's driver, which charges the input
 registers' clock load: 0.047 mW at tt beside 0.982 mW from the supplies (`signoff sim
