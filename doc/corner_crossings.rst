@@ -99,9 +99,9 @@ mirror meets the lower conductance of the compare stack at the low supply. M1's 
 at ss with low resistors and capacitors (117 mV), which the passives barely move from the 115 mV of
 ss_cold.
 
-Not run yet
------------
+Search and mismatch
+-------------------
 
-The search and sense_mc benches, which hold the pulse generator, the registers, the write path and
-the output latches, have not been run at the crossing corners. They are listed in
-``signoff/pending``.
+The search fails at fs_hot_1v62, where heavy matched lines are read as misses as at fs_hot. It has
+not been run at the other crossings, and the sense_mc bench has not been run at any. Both are listed
+in ``signoff/pending``.

@@ -5,10 +5,11 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
 from the requirement and the plan. A second review of the plan added two cases (S1 and S2). Release
 0.1 was then reviewed from its netlists and from two search runs that saved the inner nodes, and the
 revised plan by a reviewer who worked cases by arithmetic (R16 to R24). The release-0.2 work and its
-revised plan were reviewed once more (R25 to R32), and main's netlists once more (R33). The table
-keeps each finding, its severity, the fix, and the test or run that covers it. "Not run yet" marks a covering run that does not exist in this
-release; such a run is listed in signoff/pending. The fixes of R25 to R32 are the plan's. The strobed
-sense column that carries them was built and measured in the release-0.2 work but is not on main
+revised plan were reviewed once more (R25 to R32), and main's netlists and documents once more (R33,
+R34). The table keeps each finding, its severity, the fix, and the test or run that covers it. "Not
+run yet" marks a covering run that does not exist in this release; such a run is listed in
+signoff/pending. The fixes of R25 to R32 are the plan's. The strobed sense column that carries them
+was built and measured in the release-0.2 work but is not on main
 (doc/notes/sense-column-strobed-attempt.md).
 
 .. list-table::
@@ -243,3 +244,9 @@ sense column that carries them was built and measured in the release-0.2 work bu
      - moderate
      - Supplies first on every long node list.
      - array_latch at every corner; tests/test_port_order.py.
+   * - R34
+     - Documents gave the drawn column, mismatch and a crossing as not built or not run where they
+       fail, and named neither the bias code nor how to read MATCH.
+     - minor
+     - The README, pending and notes say what fails, the code and when to read MATCH.
+     - documents only; no run of the project's.

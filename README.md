@@ -28,24 +28,31 @@ the model yet. A dash marks a corner at which the row is not taken.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Met |
 |---|---|---|---|---|---|---|---|
-| function_tt: wrong flags, full pattern | 0 | 0 | - | - | - | - | yes |
+| function_tt: wrong flags, full pattern | 0 | 0 | - | - | - | - | yes (schematic column) |
 | function: wrong flags, full pattern | 0 | 0 | 0 | 0 | 0 | 15 | no |
 | search_time: CLK edge to valid flags | 5.0 ns | 4.263 | 7.077 | 3.435 | 6.649 | 3.440 | no |
 | sense_poles: matched over one-bit-miss pole | 0.5 to 2 | 0.99 | 1.08 | 0.97 | 0.69 | 1.19 | yes |
 | bias_startup: all-zero to 1 %, ns | 200 | 24.4 | 27.8 | 23.6 | 24.9 | 26.6 | yes |
 | bias_loop: peak loop gain | 0.9 | 0.60 | 0.59 | 0.60 | 0.60 | 0.58 | yes |
-| sense_errors, sense_separation: 100 mismatch runs each at -40 C and 125 C | 0 errors, mean above 6 sigma | - | not measured | - | - | - | no |
+| sense_errors, sense_separation: 100 mismatch runs each at -40 C and 125 C | 0 errors, mean above 6 sigma | - | fails: under mismatch, heavy matched lines are read as misses, already at tt | - | - | - | no |
 | sensing_energy: VDDA energy per bit per search, one match | 10 fJ | 16.6 fJ | - | - | - | - | no |
-| search_power: all supplies, 100 MHz random searches | 1.0 mW | 0.98 mW | - | - | - | - | yes |
+| search_power: all supplies, 100 MHz random searches | 1.0 mW | 0.98 mW | - | - | - | - | yes (schematic column) |
 | wake_up: PD release to the first correct search, ns | 200 | 37.2 | none | 36.5 | 39.7 | none | no |
 | array_latch (the project's own): latches of words 0 and 15 not at their rails 5 ns after a start 0.2 VDD off balance | 0 | 0 | 0 | 0 | 0 | 0 | yes |
 | pd_leakage (stretch, reported): supply current in PD, clock running | none | 56.6 uA | 47.7 uA | 185 uA | 44.4 uA | 122 uA | reported |
 
-The mismatch rows are not measured because the strobe at ss_cold comes at or after the end of the
-bench's 8 ns window: 149 of the 200 samples have no strobe inside it. At ss_cold and fs_hot the wake bench sees no correct search
+The mismatch rows fail: under mismatch, heavy matched lines are read as misses, already at tt. The
+sense_mc bench at 1.62 V slow also sees the strobe at or after the end of its 8 ns window: 149 of the
+200 samples have no strobe inside it. At ss_cold and fs_hot the wake bench sees no correct search
 within the 100 ns after the release. The search deck uses trtol = 2, chosen by a halving check that
 was run at tt and ss_cold outside CI (doc/runtime.rst). A search at 40 % duty cycle, run once with
 `make duty40` at ss_cold, read every flag right with a search time of 7.061 ns.
+
+Every figure is taken with BIAS1 BIAS0 = 00 (four VGREF legs), the default. 01, 10 and 11 set three,
+five and six legs and are not characterised. At 10 the search power exceeds 1 mW.
+
+MATCH[15:0] are read at the next CLK rise. VALID rises with the strobe, before the last flag settles,
+so it is not a capture edge for MATCH.
 
 The energy bench splits the VDDA charge of the measured search by the pfets that draw it (the run
 of commit c9fd3ca above): the amplifiers' loops and followers take 6.49 fJ per bit, the currents into
@@ -82,8 +89,10 @@ commit f0c3fe0, schematic from `signoff sim ... --schematic` on the same tree):
 | extracted | 1.6 ns | 8.58 ns | 14.75 ns | 6.77 ns |
 
 The first placement is one long row per amplifier and puts 10 to 32 fF of wire on its nodes, so the
-drawn column is four to five times slower than the schematic. Every other deck therefore still
-simulates the schematic with its estimated wire loads (doc/notes/sa_array-layout.md).
+drawn column is four to five times slower than the schematic. With it under the cell array the macro
+reads every matched line as a miss at every corner and draws more than 1 mW while searching at tt, so
+function, search_time, wake_up and search_power fail on the drawn column. Every other deck therefore
+still simulates the schematic with its estimated wire loads (doc/notes/sa_array-layout.md).
 
 | Column | One amplifier |
 |---|---|

@@ -34,7 +34,7 @@ VDDA (drawn: the clean-clone CI run of commit f0c3fe0; schematic: `signoff sim s
 Wire and coupling capacitance of amplifier 0's nodes in the extraction at tt: S 31.6 fF, ML 22.4 fF
 inside the column, D1 12.4 fF, LS 12.1 fF and G 9.8 fF. The mirror devices of this amplifier are
 small (0.42 and 0.84 um), so D1's wire alone adds more than their gates. The drawn column is four to
-five times slower, so the search bench on it would read no flag right within a cycle and function_tt
+five times slower, so the search bench on it reads every matched line as a miss and function_tt
 would be lost. The macro decks keep the schematic with its estimated loads until the column is
 compact.
 
