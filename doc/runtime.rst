@@ -145,6 +145,14 @@ corners 26 s and the layout fault 14 s. ``make layout`` draws the column in Magi
 Continuous integration
 ----------------------
 
+The clean-clone CI run of commit 476bc1b (``bash .ci/run`` with an empty HOME and CI=true, 8 cores,
+three signoff jobs at a time), the first with the cell array powered in every deck and with the
+array_latch bench, took 48 minutes of wall time and 140 minutes of CPU time (8,011 s user and 397 s
+system) and ended SIGNOFF OPEN on both configurations. Its run folders give the five search runs
+57 minutes, the five wake runs 28, energy and power 9, the five array_latch runs 3.5 and the 300
+sense_mc samples 35, each taken as the span between a run's command and log files. It meets the
+budget of 180 CPU-minutes and misses the 30-minute aim.
+
 The clean-clone CI run of commit 5b210b0 (``bash .ci/run`` with an empty HOME and CI=true, 8 cores,
 three signoff jobs at a time), whose benches differ from 1a06348's only by the power bench's print of
 the CLK pin's share, took 38 minutes of wall time and 111 minutes of CPU time (6,329 s user and 306 s
