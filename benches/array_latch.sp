@@ -8,7 +8,7 @@ cell array alone: latches started near balance must regenerate to the rails
 .include $ROOT/netlist/tcam_row.sp
 .include $ROOT/netlist/tcam_array.sp
 
-* KLU solves the array's 4,096 transistors several times faster than the default sparse solver
+* KLU, as the whole-macro decks select it
 .option klu
 
 vdd vdd 0 {vdd}

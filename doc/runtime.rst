@@ -132,8 +132,9 @@ of commit b258c4a the uncut deck took 21 to 28 s a sample.
      - 36 s
 
 array_latch's time is from ``signoff run -j 3 signoff/wolmatchline.toml`` on commit c9fd3ca, where
-it took 34 to 37 s at each of the five corners; in a scratch run of the same deck ngspice's own
-count gave 23 s of it to expanding the array's subcircuits.
+it took 34 to 37 s at each of the five corners. In a scratch run of the deck with its presets
+written as plain numbers, ngspice's own count gave 23 s of 43 s to expanding the array's
+subcircuits.
 
 Drawn sense column
 ------------------
@@ -151,7 +152,9 @@ array_latch bench, took 48 minutes of wall time and 140 minutes of CPU time (8,0
 system) and ended SIGNOFF OPEN on both configurations. Its run folders give the five search runs
 57 minutes, the five wake runs 28, energy and power 9, the five array_latch runs 3.5 and the 300
 sense_mc samples 35, each taken as the span between a run's command and log files. It meets the
-budget of 180 CPU-minutes and misses the 30-minute aim.
+budget of 180 CPU-minutes and misses the 30-minute aim. The clean-clone run of the next commit,
+8a93035, which changes only this page and the pending list, took 51 minutes of wall time and 148
+CPU-minutes (8,494 s user and 396 s system), SIGNOFF OPEN on both with the same figures.
 
 The clean-clone CI run of commit 5b210b0 (``bash .ci/run`` with an empty HOME and CI=true, 8 cores,
 three signoff jobs at a time), whose benches differ from 1a06348's only by the power bench's print of

@@ -98,8 +98,8 @@ still simulates the schematic with its estimated wire loads (doc/notes/sa_array-
 |---|---|
 | ![sense column](doc/sa_array_layout.png) | ![sense amplifier](doc/sense_amp_layout.png) |
 
-The sense_iv bench also prints the sensor threshold referred to the line, 168 to 222 mV over the
-corners (191 mV at tt), and M1's saturation margin at that threshold, 352 mV at tt but only 2 mV at
+The sense_iv bench also prints the sensor threshold referred to the line (the run of commit c9fd3ca
+above), 168 to 222 mV over the corners (191 mV at tt), and M1's saturation margin at that threshold, 352 mV at tt but only 2 mV at
 sf_cold. Every row that is not met is in `signoff/pending` with its reason, together with the parts of
 the specification not built yet (sequencer, model, datasheet).
 
